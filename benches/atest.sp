@@ -48,8 +48,8 @@ catest ATEST 0 20p
 .param vstart={3*vref+0.1}
 * pump nodes between the phases of a burst, from a tt run in regulation (reg deck, 11-13 us)
 .ic v(VOUT)={vstart} v(ATEST)={vref} v(xdut.TAPT)={vstart/3} v(xdut.TAP)={vstart/3}
-.ic v(xdut.xcore.xpump.n1)={vdd-0.33} v(xdut.xcore.xpump.n2)={vdd+0.6}
-.ic v(xdut.xcore.xpump.n3)={vdd+0.33} v(xdut.xcore.xpump.n4)={vstart-0.6}
+.ic v(xdut.n1)={vdd-0.33} v(xdut.n2)={vdd+0.6}
+.ic v(xdut.n3)={vdd+0.33} v(xdut.n4)={vstart-0.6}
 
 .save v(VOUT) v(ATEST) v(REG)
 * 100 aF on every node: without it the kit's pnpMPA stalls the step at a clock edge

@@ -35,7 +35,8 @@ ren ens enr 1k
 xben EN enr vdrv 0 sg13g2_buf_1
 xbcmp CMP 0 vdrv 0 sg13g2_buf_1
 
-xcore CK CMP EN REG VOUT vdd 0 nicop_core
+xcore CK CMP EN REG VOUT n1 n2 n3 n4 vdd 0 nicop_core
+xwells n1 n2 n3 n4 VOUT vdd 0 nicop_wells
 
 * both dividers, taps loaded as in the macro
 xdivreg VOUT TAP 0 nicop_div
@@ -50,11 +51,11 @@ iload VOUT 0 {iload}
 
 * pump nodes with every plate low, on a straight line from VDD to VOUT less one plate swing
 .ic v(VOUT)={vstart} v(TAP)={vstart/3} v(TAPT)={vstart/3}
-.ic v(xcore.xpump.n1)={vdd+0.25*(vstart-2*vdd)} v(xcore.xpump.n2)={vdd+0.5*(vstart-2*vdd)}
-.ic v(xcore.xpump.n3)={vdd+0.75*(vstart-2*vdd)} v(xcore.xpump.n4)={vstart-vdd}
+.ic v(n1)={vdd+0.25*(vstart-2*vdd)} v(n2)={vdd+0.5*(vstart-2*vdd)}
+.ic v(n3)={vdd+0.75*(vstart-2*vdd)} v(n4)={vstart-vdd}
 
 .save v(vdd) v(VOUT)
-.save v(xcore.xpump.n1) v(xcore.xpump.n2) v(xcore.xpump.n3) v(xcore.xpump.n4)
+.save v(n1) v(n2) v(n3) v(n4)
 .save v(xcore.xpump.g0) v(xcore.xpump.g1) v(xcore.xpump.g2) v(xcore.xpump.g3)
 
 * 100 aF on every node: without it the kit's pnpMPA stalls the step at a clock edge
@@ -63,10 +64,10 @@ iload VOUT 0 {iload}
 
 .control
 run
-let n1 = v(xcore.xpump.n1)
-let n2 = v(xcore.xpump.n2)
-let n3 = v(xcore.xpump.n3)
-let n4 = v(xcore.xpump.n4)
+let n1 = v(n1)
+let n2 = v(n2)
+let n3 = v(n3)
+let n4 = v(n4)
 
 * output over whole clock periods
 meas tran vout_5u min v(VOUT) from=5.9u to=7.9u

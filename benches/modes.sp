@@ -42,8 +42,8 @@ catest ATEST 0 20p
 .param vstart={3*vref}
 * pump nodes with every plate low, on a straight line from VDD to VOUT less one plate swing
 .ic v(VOUT)={vstart} v(xdut.TAP)={vref} v(xdut.TAPT)={vref}
-.ic v(xdut.xcore.xpump.n1)={vdd+0.25*(vstart-2*vdd)} v(xdut.xcore.xpump.n2)={vdd+0.5*(vstart-2*vdd)}
-.ic v(xdut.xcore.xpump.n3)={vdd+0.75*(vstart-2*vdd)} v(xdut.xcore.xpump.n4)={vstart-vdd}
+.ic v(xdut.n1)={vdd+0.25*(vstart-2*vdd)} v(xdut.n2)={vdd+0.5*(vstart-2*vdd)}
+.ic v(xdut.n3)={vdd+0.75*(vstart-2*vdd)} v(xdut.n4)={vstart-vdd}
 * 100 aF on every node: without it the kit's pnpMPA stalls the step at a clock edge
 .option cshunt=1e-16
 

@@ -29,7 +29,8 @@ ren ens enr 1k
 xben EN enr vdrv 0 sg13g2_buf_1
 xbcmp CMP 0 vdrv 0 sg13g2_buf_1
 
-xcore CK CMP EN REG VOUT vdd 0 nicop_core
+xcore CK CMP EN REG VOUT n1 n2 n3 n4 vdd 0 nicop_core
+xwells n1 n2 n3 n4 VOUT vdd 0 nicop_wells
 
 * both dividers, taps loaded as in the macro
 xdivreg VOUT TAP 0 nicop_div
@@ -45,10 +46,10 @@ cload VOUT 0 20p
 bload VOUT 0 i={iload}*tanh(max(v(VOUT), 0)/0.05)
 
 .ic v(VOUT)=0 v(TAP)=0 v(TAPT)=0
-.ic v(xcore.xpump.n1)=0 v(xcore.xpump.n2)=0 v(xcore.xpump.n3)=0 v(xcore.xpump.n4)=0
+.ic v(n1)=0 v(n2)=0 v(n3)=0 v(n4)=0
 
 .save v(vdd) v(VOUT) v(EN) v(xcore.xclkbuf.ready)
-.save v(xcore.xpump.n1) v(xcore.xpump.n2) v(xcore.xpump.n3) v(xcore.xpump.n4)
+.save v(n1) v(n2) v(n3) v(n4)
 .save v(xcore.xpump.g0) v(xcore.xpump.g1) v(xcore.xpump.g2) v(xcore.xpump.g3)
 * 10 aF on every node: without it the kit's pnpMPA stalls the step at a clock edge
 .option cshunt=1e-17
@@ -56,10 +57,10 @@ bload VOUT 0 i={iload}*tanh(max(v(VOUT), 0)/0.05)
 
 .control
 run
-let n1 = v(xcore.xpump.n1)
-let n2 = v(xcore.xpump.n2)
-let n3 = v(xcore.xpump.n3)
-let n4 = v(xcore.xpump.n4)
+let n1 = v(n1)
+let n2 = v(n2)
+let n3 = v(n3)
+let n4 = v(n4)
 
 * gate drive of each switch
 let vsg0 = v(vdd) - v(xcore.xpump.g0)

@@ -53,7 +53,7 @@ bload VOUT 0 i={iload}*tanh(max(v(VOUT), 0)/0.05)*min(max(({tstep}+1n-time)/1n, 
 ratest ATEST 0 1g
 catest ATEST 0 20p
 
-.save v(VOUT) v(REG) v(EN) i(vvdd) v(xdut.xcore.xpump.n1) v(xdut.xcore.xpump.n2) v(xdut.xcore.xpump.n3) v(xdut.xcore.xpump.n4)
+.save v(VOUT) v(REG) v(EN) i(vvdd) v(xdut.n1) v(xdut.n2) v(xdut.n3) v(xdut.n4)
 * truncation-error factor 20 (default 7): 25 % fewer time points in a 2.5 us trial at tt; reg runs
 * 20 times in CI. A looser reltol (3e-4) stopped the core and atest benches on 'timestep too small'.
 .option trtol=20
@@ -62,7 +62,7 @@ catest ATEST 0 20p
 .control
 run
 let idd = -i(vvdd)
-let vnode = max(max(v(xdut.xcore.xpump.n1), v(xdut.xcore.xpump.n2)), max(v(xdut.xcore.xpump.n3), v(xdut.xcore.xpump.n4)))
+let vnode = max(max(v(xdut.n1), v(xdut.n2)), max(v(xdut.n3), v(xdut.n4)))
 
 * start-up
 meas tran ten when v(EN)=0.6 rise=1

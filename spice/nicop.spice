@@ -2,6 +2,7 @@
 
 .include nicop_tmux.spice
 .include nicop_core.spice
+.include nicop_wells.spice
 .include nicop_div.spice
 .include nicop_cmp.spice
 
@@ -11,7 +12,8 @@
 xtmux CLK TCLK TM EN TAPT ATEST CK VDD VSS nicop_tmux
 
 * pump core with its clock buffers
-xcore CK CMP EN REG VOUT VDD VSS nicop_core
+xcore CK CMP EN REG VOUT N1 N2 N3 N4 VDD VSS nicop_core
+xwells N1 N2 N3 N4 VOUT VDD VSS nicop_wells
 
 * regulation divider and comparator
 xdivreg VOUT TAP VSS nicop_div

@@ -2,9 +2,9 @@
 .include nicop_clkbuf.spice
 .include nicop_pump.spice
 
-.subckt nicop_core CK CMP EN REG VOUT VDD VSS
+.subckt nicop_core CK CMP EN REG VOUT N1 N2 N3 N4 VDD VSS
 xclkbuf CK CMP EN REG F1 F2 F3 F4 G1L ENB VDD VSS nicop_clkbuf
-xpump F1 F2 F3 F4 G1L ENB VOUT VDD VSS nicop_pump
+xpump F1 F2 F3 F4 G1L ENB VOUT N1 N2 N3 N4 VDD VSS nicop_pump
 
 * plate, enable and G1L wires between the driver row and the capacitor array (estimates)
 xwf1 F1 VSS cparasitic c=40f

@@ -1,5 +1,5 @@
 * nicop_pump: four-stage Dickson pump with PMOS charge-transfer switches
-.subckt nicop_pump F1 F2 F3 F4 G1L ENB VOUT VDD VSS
+.subckt nicop_pump F1 F2 F3 F4 G1L ENB VOUT n1 n2 n3 n4 VDD VSS
 
 * Junction areas of the MOS devices are left at 0, so the kit's wrappers compute as/ad/ps/pd.
 
@@ -63,15 +63,6 @@ xin3 g3 n3 n2 VSS sg13_hv_nmos w=4u l=0.45u
 * output diode, well on VOUT
 * wide and short: low Vsg at the transfer peak keeps n4 down
 xod VOUT VOUT n4 VOUT sg13_hv_pmos w=40u l=0.4u ng=4
-
-* vertical PNP of each source-well junction that forward-biases
-* The MOS models return this current to the well. The kit's pnpMPA, sized by the p+ source
-* area (switch plus start-up diode, or output diode), sends its collector share to the substrate.
-xq0 VSS n1 VDD pnpMPA a=6.12p p=38u
-xq1 VSS n2 n1 pnpMPA a=6.12p p=38u
-xq2 VSS n3 n2 pnpMPA a=6.12p p=38u
-xq3 VSS n4 n3 pnpMPA a=6.12p p=38u
-xqo VSS VOUT n4 pnpMPA a=10.6p p=62.1u
 
 * reservoir
 xcr1 VOUT VSS cap_cmim w=81.6u l=81.6u
