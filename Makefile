@@ -37,3 +37,16 @@ pending:
 
 clean:
 	rm -rf build spec
+
+# own LU.b and wide-line space measure, e.g. make rules GDS=build/gds/nicop_core.gds TOP=nicop_core
+PYTHON_EXE ?= python3
+GDS ?= build/gds/nicop_core.gds
+TOP ?= nicop_core
+
+.PHONY: rules rules-test
+
+rules:
+	$(PYTHON_EXE) layout/rules.py $(GDS) $(TOP)
+
+rules-test:
+	$(PYTHON_EXE) tests/rules/run.py
