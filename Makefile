@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all sim bench test signoff pending clean
+.PHONY: all sim bench test unit signoff pending clean
 
 all: test
 
@@ -16,14 +16,20 @@ sim:
 bench:
 	$(SIGNOFF) sim signoff/nicop.toml $(BENCH) --corner $(CORNER) --samples 0
 
-# CI: every configuration, whole; the open rows are printed whatever the verdict, and a
-# SIGNOFF FAIL or ERROR (non-zero exit) fails the target
+# CI: the own measures' tests, then every configuration, whole; the open rows are printed
+# whatever the verdict, and a failed test or a SIGNOFF FAIL or ERROR (non-zero exit) fails the target
 test:
-	@status=0; for config in $(CONFIGS); do \
+	@status=0; $(MAKE) --no-print-directory unit || status=1; \
+	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; \
 	$(MAKE) --no-print-directory pending; exit $$status
+
+# the own measures: ATEST's settled-ratio extrapolation and the layout-rules script
+unit:
+	tclsh tests/atest_settled.tcl
+	$(PYTHON_EXE) tests/rules/run.py
 
 signoff:
 	@status=0; for config in $(CONFIGS); do \

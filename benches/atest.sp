@@ -6,17 +6,17 @@
 * 3 * VREF, so that after the 16-cycle ready wait, with the pump idle and 9 uA drawn, it is back near
 * its regulated level; the pump nodes where a tt run had them between the phases of a burst. ATEST
 * and the test tap start 4 % above VREF on purpose, so that every divider, good or slipped, settles
-* from well off its final value and the settled value can be extrapolated from three equal windows
+* from well off its final value, and its settled ratio can be fitted from the settling itself
 * (benches/atest_settled.tcl). The supplies rise from 0 in 20 ns, so the operating point is found
 * with every gate off; EN follows 1 ns later, so every flip-flop starts from reset. VOUT carries
 * 5 uA and 20 pF.
-* Figures (REG at VDD/2 marks the end of each burst):
-*   atest_m1, atest_m2, atest_m3  mean ATEST over 1.5-3.5, 3.5-5.5 and 5.5-7.5 us
-*   vout_avg   mean VOUT over whole bursts, the first REG rise after 1.5 us to the last one
+* Figures, over six 1 us intervals from 1.5 us to 7.5 us:
+*   atest_tK, vout_tK      ATEST and VOUT at the interval bounds (K = 0..6)
+*   atest_intK, vout_intK  their integrals over interval K (K = 1..6), in V s
+*   vout_avg               mean VOUT over the whole span
 * and from atest_settled.tcl:
-*   err_pct    100 * (settled ATEST / (vout_avg / 3) - 1)
-*   settle_q   ratio of the second window-to-window step to the first (exp(-2 us / tau))
-*   extrapolated_pct  settled ATEST less atest_m3, in % of the settled value
+*   err_pct        100 * (3 * settled ATEST / VOUT - 1)
+*   settle_tau_us  ATEST's fitted time constant
 
 .include ../spice/nicop.spice
 
@@ -61,12 +61,21 @@ catest ATEST 0 20p
 
 .control
 run
-meas tran atest_m1 avg v(ATEST) from=1.5u to=3.5u
-meas tran atest_m2 avg v(ATEST) from=3.5u to=5.5u
-meas tran atest_m3 avg v(ATEST) from=5.5u to=7.5u
-meas tran t1 when v(REG)=0.6 rise=1 td=1.5u
-meas tran t2 when v(REG)=0.6 rise=LAST
-meas tran vout_avg avg v(VOUT) from=$&t1 to=$&t2
+let intervals = 6
+print intervals
+let k = 0
+while k le 6
+  let tk = 1.5u + k * 1u
+  meas tran atest_t$&k find v(ATEST) at=$&tk
+  meas tran vout_t$&k find v(VOUT) at=$&tk
+  if k gt 0
+    let tj = tk - 1u
+    meas tran atest_int$&k integ v(ATEST) from=$&tj to=$&tk
+    meas tran vout_int$&k integ v(VOUT) from=$&tj to=$&tk
+  end
+  let k = k + 1
+end
+meas tran vout_avg avg v(VOUT) from=1.5u to=7.5u
 .endc
 
 .end

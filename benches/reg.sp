@@ -62,9 +62,10 @@ bdone done 0 v=v(elapsed) - {(t5 + t0)*1e6}
 * load: switch gates, tester pin, current step
 * The sink fades out below 0.1 V, as a switch's gate leakage does: a plain current source would
 * drag VOUT below ground while the pump waits for its ready count (0.6 V below, and no operating
-* point at ss_cold).
+* point at ss_cold). A tanh step rather than a clipped one, so its slope has no kink at 0 V, where
+* VOUT sits during the ready count.
 cload VOUT 0 20p
-bload VOUT 0 i={iload}*tanh(max(v(VOUT), 0)/0.05)*v(loadon)
+bload VOUT 0 i={iload}*0.5*(1 + tanh((v(VOUT) - 0.1)/0.03))*v(loadon)
 ratest ATEST 0 1g
 catest ATEST 0 20p
 
