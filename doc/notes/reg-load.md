@@ -17,3 +17,13 @@ first REG rise came after the load step; the 5 uA window then ran backwards and 
 mean, the ripple and the currents (no row used them for samples, but at a corner a zero would pass
 ripple and ipeak). The window's figures are now measured and printed only when the first REG rise
 comes before 16.9 us, so a late start leaves those rows without a value, which fails them.
+
+**One burst read as the whole window.** The 5 uA window ran from the first REG rise to the second,
+one burst period. Bursts differ (0.69 and 0.76 us apart at tt), and over every burst before the
+load step the same run had given 1.051 mA and 73.8 mV against the printed 0.800 mA and 64.5 mV
+(design review, finding C1). The load now steps 3 us after the first REG rise, timed by the bench
+from REG itself, and the window spans every whole burst period from the first REG rise to the last
+one before the step; the deck prints its start, end and number of periods. The run stops 2.5 us
+after the step, so each run is as long as its own start-up needs: at tt (schematic, signoff sim of
+this change) the window ran from 8.16 to 10.52 us over 3 periods, with ipeak 1.179 mA, ripple
+73.1 mV and idd 80.2 uA, and the run ended at 13.7 us in place of 20 us.
