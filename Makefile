@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all sim bench test signoff pending clean
+.PHONY: all sim bench test signoff pending layout layout-png clean
 
 all: test
 
@@ -34,6 +34,13 @@ signoff:
 pending:
 	@echo "== signoff/pending (rows and parts not met or not built yet)"
 	@cat signoff/pending
+
+# drawn pump core, build/layout/nicop_core.gds
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/nicop_core.tcl </dev/null
+
+layout-png: layout
+	klayout -zz -r doc/nicop_core_png.py
 
 clean:
 	rm -rf build spec

@@ -65,10 +65,15 @@ xin3 g3 n3 n2 VSS sg13_hv_nmos w=4u l=0.45u
 xod VOUT VOUT n4 VOUT sg13_hv_pmos w=40u l=0.4u ng=4
 
 * reservoir
-xcr1 VOUT VSS cap_cmim w=81.6u l=81.6u
-xcr2 VOUT VSS cap_cmim w=81.6u l=81.6u
-xcr3 VOUT VSS cap_cmim w=81.6u l=81.6u
-xcr4 VOUT VSS cap_cmim w=81.6u l=81.6u
+* eight of 57.7 um, the same area as four of 81.6 um, since one MIM may not exceed 5625 um2 (MIM.g)
+xcr1 VOUT VSS cap_cmim w=57.7u l=57.7u
+xcr2 VOUT VSS cap_cmim w=57.7u l=57.7u
+xcr3 VOUT VSS cap_cmim w=57.7u l=57.7u
+xcr4 VOUT VSS cap_cmim w=57.7u l=57.7u
+xcr5 VOUT VSS cap_cmim w=57.7u l=57.7u
+xcr6 VOUT VSS cap_cmim w=57.7u l=57.7u
+xcr7 VOUT VSS cap_cmim w=57.7u l=57.7u
+xcr8 VOUT VSS cap_cmim w=57.7u l=57.7u
 
 * discharge while disabled
 * 4/0.45 um: VOUT from 2.5 V to 0.1 V in 1.8 us at ss_hot (2 us planned); 1/1 um took over 4 us
