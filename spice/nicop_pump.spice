@@ -10,19 +10,6 @@ xc2 n2 F2 cap_cmim w=36.5u l=36.5u
 xc3 n3 F3 cap_cmim w=36.5u l=36.5u
 xc4 n4 F4 cap_cmim w=36.5u l=36.5u
 
-* bottom plates to substrate, about 5 % of C
-xcp1 F1 VSS cparasitic c=100f
-xcp2 F2 VSS cparasitic c=100f
-xcp3 F3 VSS cparasitic c=100f
-xcp4 F4 VSS cparasitic c=100f
-
-* pump node wire loads
-xcw1 n1 VSS cparasitic c=20f
-xcw2 n2 VSS cparasitic c=20f
-xcw3 n3 VSS cparasitic c=20f
-xcw4 n4 VSS cparasitic c=20f
-xcwo VOUT VSS cparasitic c=20f
-
 * stage 0, VDD to n1, well on n1
 * switch 0 is driven from F2: its own input, VDD, is static
 * switch 16 um: 32 um was tried and gave no more output current (the plates set it)
