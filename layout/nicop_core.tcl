@@ -1,7 +1,5 @@
-# nicop_core drawn on the kit's device generators
+# nicop_core on the kit's device generators, in microns
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/nicop_core.tcl
-# Units are microns. Columns of 62 um, one a pump stage: reservoir pair at the bottom, stage
-# capacitor with its plate driver, node channel, switch well row, supply rails.
 
 crashbackups stop
 drc off
@@ -45,8 +43,9 @@ proc pin {name layer x y} {
 
 # device placement
 # Cells are generated away from the drawing and then moved, since Magic refuses a cell placed
-# on an exact copy of itself. Each generated cell is symmetric about its origin, so its source/drain columns sit at
-# (k - nf/2) times the finger pitch from the centre, and its gate bars (Metal2) at w/2 + 0.22.
+# on an exact copy of itself. Each generated cell is symmetric about its origin, so its
+# source/drain columns sit (k - nf/2) finger pitches from the centre, its gate bars (Metal2)
+# w/2 + 0.22 above and below.
 
 proc place {name cx cy} {
     select cell $name
@@ -103,8 +102,9 @@ proc gatetap {name side x} {
     rect m3 [expr {$x - 0.3}] [expr {$y - 0.15}] [expr {$x + 0.3}] [expr {$y + 0.15}]
 }
 
-# gate stub from the bar out to the gate wire, as wide as the bar or 0.5 um, and the wire on
-# to x, on Metal2; a stub narrower than the bar would leave notches under 0.21 um (M2.b)
+# gate stub and wire on Metal2
+# The stub is as wide as the bar, or 0.5 um for one finger: a narrower one leaves notches under
+# 0.21 um (M2.b).
 proc gatestub {name side} {
     lassign $::dev($name) cx cy w l nf
     set hw [expr {$nf > 1 ? $nf * ($l + 0.38) / 2.0 : 0.25}]
@@ -144,6 +144,8 @@ proc ptap {x y1 y2 {hv 1}} {
     if {$hv} { sg13g2::hvsubconn_draw } else { sg13g2::subconn_draw }
 }
 
+# one 62 um column a stage, from the bottom: reservoir pair, stage capacitor and its plate
+# driver, node channel, switch well, supply rails, logic row
 set pitch 62.0
 set cy 182.0
 set rows(res) {29.45 89.95}
@@ -151,14 +153,16 @@ set stagecap_y 140.85
 set track {163.0 165.5 168.0 170.5}
 set vss_rail 190.5
 set vdd_rail 192.5
+set logic_y 199.0
 
-# reservoir, 8 x 57.7 um (a single MIM may not exceed 5625 um2)
+# reservoir, 8 x 57.7 um
+# One MIM may not exceed 5625 um2 (MIM.g), so the 81.6 um squares of the plan are split in two.
 for {set s 0} {$s < 4} {incr s} {
     set x [expr {$s * $pitch}]
     foreach y $rows(res) r {0 1} {
         cap cr${s}${r} [expr {$x + 29.45}] $y 57.7
     }
-    # bottom plates (VSS) and top plates (VOUT) strapped between the pair
+    # plate straps
     rect m5 [expr {$x + 20}] 58 [expr {$x + 39}] 62
     rect m6 [expr {$x + 20}] 57 [expr {$x + 39}] 63
     if {$s < 3} {
@@ -169,13 +173,14 @@ for {set s 0} {$s < 4} {incr s} {
     }
 }
 
-# switch stage s: well on its output node, inverter NMOS and substrate tie beside it
-# Tracks on Metal3: out (cy+0.45), in (cy-0.45), switch gate (cy+1.4); Metal4 drops to the channel.
+# switch stage s
+# Its well is on its output node, with the inverter NMOS and a substrate tie beside it. Metal3
+# tracks run across the devices, and Metal4 drops take them down to the node channel.
 proc stage {s} {
     global pitch cy vss_rail
     set x [expr {$s * $pitch}]
 
-    # hv PMOS: switch 2 x 8 um, start-up diode 2 um, gate inverter 4 um; hv NMOS inverter 4 um
+    # switch, start-up diode, gate inverter
     mos sd$s sg13_hv_pmos [expr {$x + 3.2}] $cy 2 0.4
     mos sw$s sg13_hv_pmos [expr {$x + 6.6}] $cy 8 0.4 2
     mos ip$s sg13_hv_pmos [expr {$x + 10.2}] $cy 4 0.4
@@ -183,7 +188,7 @@ proc stage {s} {
     well [expr {$x + 0.8}] [expr {$cy - 5.4}] [expr {$x + 12.6}] [expr {$cy + 5.4}]
     ptap [expr {$x + 19.65}] [expr {$cy - 3.0}] $vss_rail
 
-    # output node: switch and diode drains, diode gate, inverter PMOS source, well ring
+    # output node and well
     set y [expr {$cy + 0.45}]
     hwire m3 $y [expr {$x + 0.8}] [col ip$s 1]
     foreach {d k} [list sw$s 0 sw$s 2 sd$s 0 ip$s 1] { tap $d $k $y }
@@ -191,13 +196,13 @@ proc stage {s} {
     gatetap sd$s 1 [expr {$x + 3.2}]
     vwire m3 [expr {$x + 3.2}] $y [gateout sd$s 1]
 
-    # input node: switch and diode sources
+    # input node
     set y [expr {$cy - 0.45}]
     hwire m3 $y [expr {$x + 1.8}] [col sw$s 1]
     tap sw$s 1 $y
     tap sd$s 1 $y
 
-    # switch gate: inverter drains, switch gate bar
+    # switch gate
     set y [expr {$cy + 1.4}]
     hwire m3 $y [expr {$x + 8.6}] [col in$s 0]
     tap ip$s 0 $y
@@ -206,7 +211,7 @@ proc stage {s} {
     gatetap sw$s 1 [expr {$x + 8.6}]
     vwire m3 [expr {$x + 8.6}] $y [gateout sw$s 1]
 
-    # inverter input: both bottom gates
+    # inverter input
     gatewire ip$s -1 [expr {$x + 17.0}]
     via [expr {$x + 14.5}] [gateout ip$s -1] 2 4 0.6 0.29
 
@@ -218,8 +223,7 @@ proc stage {s} {
 
 for {set s 0} {$s < 4} {incr s} { stage $s }
 
-# node channel: Metal5 buses between the stage capacitors and the wells, Metal4 drops from the
-# wells, top plates up on TopMetal1
+# node channel
 proc drop {x y t} {
     via $x $y 3 4
     vwire m4 $x $y $t
@@ -241,12 +245,12 @@ for {set s 0} {$s < 4} {incr s} {
         via [expr {$x + 14.5}] $tin 4 5
     }
 }
-drop 142.6 [expr {$cy - 0.45}] $t1
-drop 204.6 [expr {$cy - 0.45}] $t2
+drop [expr {2 * $pitch + 18.6}] [expr {$cy - 0.45}] $t1
+drop [expr {3 * $pitch + 18.6}] [expr {$cy - 0.45}] $t2
 vwire m4 14.5 [gateout ip0 -1] $t3
 via 14.5 $t3 4 5
 
-# stage capacitors, 36.5 um, top plate up to its node's bus
+# stage capacitors
 for {set s 0} {$s < 4} {incr s} {
     set x [expr {$s * $pitch + 18.85}]
     cap cs$s $x $stagecap_y 36.5
@@ -255,19 +259,19 @@ for {set s 0} {$s < 4} {incr s} {
     via $x $t 5 6
 }
 
-# stage 0 input and inverter NMOS source: VDD rail and substrate tie
+# stage 0 input and inverter source
 via 1.8 [expr {$cy - 0.45}] 3 4
 vwire m4 1.8 [expr {$cy - 0.45}] $vdd_rail
 via 1.8 $vdd_rail 2 4
 hwire m3 [expr {$cy - 0.45}] 18.6 19.65
 via 19.65 [expr {$cy - 0.45}] 1 3
 
-# stage 1 inverter NMOS source: G1L, up to the logic row
-set logic_y 199.0
-via 80.6 [expr {$cy - 0.45}] 3 4
-vwire m4 80.6 [expr {$cy - 0.45}] $logic_y
+# stage 1 inverter source, G1L
+set x [expr {$pitch + 18.6}]
+via $x [expr {$cy - 0.45}] 3 4
+vwire m4 $x [expr {$cy - 0.45}] $logic_y
 
-# output diode 4 x 10 um, its own well on VOUT
+# output diode in its own well
 set x 215.0
 mos od sg13_hv_pmos $x $cy 10 0.4 4
 well 211.5 [expr {$cy - 6.4}] 218.5 [expr {$cy + 6.4}]
@@ -283,7 +287,7 @@ hwire m3 $y 212.3 [col od 3]
 foreach k {1 3} { tap od $k $y }
 drop 212.3 $y $t4
 
-# discharge NMOS 4/0.45 um, gate on ENB
+# discharge
 mos dis sg13_hv_nmos 224.0 $cy 4 0.45
 tap dis 0 [expr {$cy + 0.45}]
 ptap 226.5 [expr {$cy - 3.0}] $vss_rail
@@ -294,12 +298,12 @@ gatewire dis -1 228.5
 via 228.5 [gateout dis -1] 2 4
 vwire m4 228.5 [gateout dis -1] $logic_y
 
-# VOUT: top plates of the reservoir up the right edge on TopMetal1
+# VOUT up the right edge
 rect m6 243.0 80.0 251.0 100.0
 vwire m6 249.5 80.0 [expr {$cy + 0.45}] 3.0
 via 249.5 [expr {$cy + 0.45}] 3 6
 
-# supply rails over the wells; VSS down to the reservoir's bottom plates
+# supply rails
 hwire m2 $vss_rail 0.0 246.0 1.0
 hwire m2 $vdd_rail 0.0 246.0 1.0
 foreach x {19.65 81.65 143.65 205.65 226.5} { via $x $vss_rail 1 2 }
@@ -307,8 +311,7 @@ via 244.0 $vss_rail 2 4
 vwire m4 244.0 $vss_rail 117.0
 via 244.0 117.0 4 5
 
-# plate driver k beside its capacitor: charge-control PMOS and plate PMOS in a VDD well, plate
-# NMOS (and for F1 its falling charge control) on a substrate tie to the reservoir's VSS plates
+# plate driver k beside its capacitor
 proc driver {s wcc wp wn} {
     global pitch vdd_rail logic_y
     set k [expr {$s + 1}]
@@ -328,7 +331,7 @@ proc driver {s wcc wp wn} {
     tap xp$k 1 [expr {$yp + 0.45}]
     tap xcc$k 0 [expr {$yp + 0.45}]
 
-    # VDD: charge-control source, well ring, up to the rail
+    # VDD
     set y [expr {$yp - 0.45}]
     hwire m3 $y [col xcc$k 1] [expr {$x + 51.5}]
     tap xcc$k 1 $y
@@ -336,15 +339,16 @@ proc driver {s wcc wp wn} {
     vwire m4 [expr {$x + 51.5}] $y $vdd_rail
     via [expr {$x + 51.5}] $vdd_rail 2 4
 
-    # plate: both drains, down to the capacitor's bottom plate
+    # plate, up to the logic row too
     set xf [col xp$k 0]
     via $xf [expr {$yp - 1.4}] 2 4 0.3 0.5
     via $xf [expr {$yn + 0.25}] 2 4 0.3 0.5
     vwire m4 $xf [expr {$yn + 0.25}] [expr {$yp - 1.4}]
     via $xf 140.0 4 5
     rect m5 [expr {$x + 37.5}] 139.0 [expr {$xf + 0.3}] 141.0
+    vwire m4 $xf [expr {$yp - 1.4}] $logic_y
 
-    # driver input x_k on both gates, up to the logic row
+    # driver input
     set xg [expr {$x + 44.0}]
     gatewire xp$k -1 $xg
     gatewire xn$k 1 $xg
@@ -352,13 +356,13 @@ proc driver {s wcc wp wn} {
     via $xg [gateout xn$k 1] 2 4 0.3 0.5
     vwire m4 $xg [gateout xn$k 1] $logic_y
 
-    # charge-control gate, up to the logic row
+    # charge-control gate
     set xc [expr {$x + 49.0}]
     via $xc [gateout xcc$k 1] 2 4 0.3 0.5
     vwire m4 $xc [gateout xcc$k 1] $logic_y
     via $xc 196.0 3 4
 
-    # substrate tie down to the reservoir's bottom plates
+    # substrate tie to the reservoir's VSS plates
     via [expr {$x + 53.5}] 127.0 1 5
     rect m5 [expr {$x + 52.5}] 117.0 [expr {$x + 54.5}] 128.0
 }
@@ -368,7 +372,7 @@ driver 1 12 6 1.5
 driver 2 12 6 1.5
 driver 3 8 4 1.5
 
-# plate NMOS sources: VSS, or for F1 its charge-control NMOS (1.5/0.3 um, gate on VDD)
+# plate NMOS sources, F1's through its charge control
 mos xcn1 sg13_lv_nmos 50.5 132.0 1.5 0.3
 hwire m3 131.55 [col xn1 1] [col xcn1 0]
 tap xn1 1 131.55
@@ -385,9 +389,8 @@ for {set k 2} {$k <= 4} {incr k} {
     via [expr {$x + 53.5}] 131.55 1 3
 }
 
-# F2 also drives stage 0's gate inverter
-vwire m4 107.745 140.0 $t3
-via 107.745 $t3 4 5
+# F2 to stage 0's gate inverter
+via [col xp2 0] $t3 4 5
 
 # charge-control gates joined below the logic row
 hwire m3 196.0 49.0 235.0
