@@ -10,19 +10,6 @@ xc2 n2 F2 cap_cmim w=36.5u l=36.5u
 xc3 n3 F3 cap_cmim w=36.5u l=36.5u
 xc4 n4 F4 cap_cmim w=36.5u l=36.5u
 
-* bottom plates to substrate, about 5 % of C
-xcp1 F1 VSS cparasitic c=100f
-xcp2 F2 VSS cparasitic c=100f
-xcp3 F3 VSS cparasitic c=100f
-xcp4 F4 VSS cparasitic c=100f
-
-* pump node wire loads
-xcw1 n1 VSS cparasitic c=20f
-xcw2 n2 VSS cparasitic c=20f
-xcw3 n3 VSS cparasitic c=20f
-xcw4 n4 VSS cparasitic c=20f
-xcwo VOUT VSS cparasitic c=20f
-
 * stage 0, VDD to n1, well on n1
 * switch 0 is driven from F2: its own input, VDD, is static
 * switch 16 um: 32 um was tried and gave no more output current (the plates set it)
@@ -65,10 +52,15 @@ xin3 g3 n3 n2 VSS sg13_hv_nmos w=4u l=0.45u
 xod VOUT VOUT n4 VOUT sg13_hv_pmos w=40u l=0.4u ng=4
 
 * reservoir
-xcr1 VOUT VSS cap_cmim w=81.6u l=81.6u
-xcr2 VOUT VSS cap_cmim w=81.6u l=81.6u
-xcr3 VOUT VSS cap_cmim w=81.6u l=81.6u
-xcr4 VOUT VSS cap_cmim w=81.6u l=81.6u
+* eight of 57.7 um, the same area as four of 81.6 um, since one MIM may not exceed 5625 um2 (MIM.g)
+xcr1 VOUT VSS cap_cmim w=57.7u l=57.7u
+xcr2 VOUT VSS cap_cmim w=57.7u l=57.7u
+xcr3 VOUT VSS cap_cmim w=57.7u l=57.7u
+xcr4 VOUT VSS cap_cmim w=57.7u l=57.7u
+xcr5 VOUT VSS cap_cmim w=57.7u l=57.7u
+xcr6 VOUT VSS cap_cmim w=57.7u l=57.7u
+xcr7 VOUT VSS cap_cmim w=57.7u l=57.7u
+xcr8 VOUT VSS cap_cmim w=57.7u l=57.7u
 
 * discharge while disabled
 * 4/0.45 um: VOUT from 2.5 V to 0.1 V in 1.8 us at ss_hot (2 us planned); 1/1 um took over 4 us

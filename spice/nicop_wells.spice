@@ -5,11 +5,11 @@
 * in every run of the macro, schematic or extracted.
 .subckt nicop_wells N1 N2 N3 N4 VOUT VDD VSS
 
-* emitter a = p+ source area of the switch and its start-up diode (or the output diode);
-* collector ac, pc = the drawn n-well of that stage (estimate until the core is drawn)
-xq0 VSS N1 VDD pnpMPA a=6.12p p=38u ac=300p pc=70u
-xq1 VSS N2 N1 pnpMPA a=6.12p p=38u ac=300p pc=70u
-xq2 VSS N3 N2 pnpMPA a=6.12p p=38u ac=300p pc=70u
-xq3 VSS N4 N3 pnpMPA a=6.12p p=38u ac=300p pc=70u
-xqo VSS VOUT N4 pnpMPA a=10.6p p=62.1u ac=500p pc=100u
+* emitter a, p = the drawn p+ source on the input side (switch and start-up diode, or the output
+* diode); collector ac, pc = the drawn n-well of that stage, as layout/nicop_core.tcl draws them
+xq0 VSS N1 VDD pnpMPA a=3.72p p=21.4u ac=171.36p pc=52.4u
+xq1 VSS N2 N1 pnpMPA a=3.72p p=21.4u ac=171.36p pc=52.4u
+xq2 VSS N3 N2 pnpMPA a=3.72p p=21.4u ac=171.36p pc=52.4u
+xq3 VSS N4 N3 pnpMPA a=3.72p p=21.4u ac=171.36p pc=52.4u
+xqo VSS VOUT N4 pnpMPA a=7.6p p=41.5u ac=128.48p pc=46.8u
 .ends nicop_wells
