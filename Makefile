@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all sim bench test unit signoff pending layout layout-png clean
+.PHONY: all sim bench test unit signoff pending layout layout-png crossings clean
 
 all: test
 
@@ -20,6 +20,7 @@ bench:
 # whatever the verdict, and a failed test or a SIGNOFF FAIL or ERROR (non-zero exit) fails the target
 test:
 	@status=0; $(MAKE) --no-print-directory unit || status=1; \
+	$(MAKE) --no-print-directory layout rules || status=1; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
@@ -51,9 +52,9 @@ layout-png: layout
 clean:
 	rm -rf build spec
 
-# own LU.b and wide-line space measure, e.g. make rules GDS=build/gds/nicop_core.gds TOP=nicop_core
+# own LU.b and wide-line space measure, on the drawn core unless GDS and TOP say otherwise
 PYTHON_EXE ?= python3
-GDS ?= build/gds/nicop_core.gds
+GDS ?= build/layout/nicop_core.gds
 TOP ?= nicop_core
 
 .PHONY: rules rules-test
@@ -63,3 +64,9 @@ rules:
 
 rules-test:
 	$(PYTHON_EXE) tests/rules/run.py
+
+# the crossings of the specification's ranges, once outside CI, e.g. make crossings BENCH=cmp
+crossings:
+	@for corner in ss_cold_hv ff_hot_lv ss_cold_passive_fast ff_cold_passive_slow; do \
+	  $(SIGNOFF) sim sweeps/crossings.toml $(BENCH) --corner $$corner --samples 0; \
+	done
