@@ -24,7 +24,7 @@ ripple) it read -1.578 % against the exact -1.608 %, and 5.99 us against 5.97 us
 
 | run (schematic) | before (2 to 10 us mean) | fit |
 |---|---|---|
-| tt, divider as drawn | +0.10 % | +0.18 % (three-window rule, same start) |
+| tt, divider as drawn | +0.10 % | +0.008 %, tau 6.09 us (the three-window rule gave +0.18 %) |
 | ss_cold, divider as drawn | +0.21 % | -0.035 %, tau 8.80 us |
 | ss_cold, test divider 2 % low (fault patch) | -0.75 % (review run) | -1.999 %, tau 8.59 us |
 
