@@ -12,6 +12,10 @@
 *   settle_fK_ns   plate K from 5 % to 95 % of VDD (about 3 tau), slower of rise and fall
 *   settle_ns      the largest of the four
 *   ipeak_ma       highest supply current of the block (its own source, buffers apart)
+*   share_fK       plate K's charge-control PMOS's Vds over the drop from VDD to the plate, when
+*                  the plate rises through 90 %: its part of the on-resistance, the lowest of
+*                  eight rising edges
+*   share_pk_fK    the same when plate K's current first reaches 98 % of its peak in that edge
 * CMP sweep in time, 1.51-4.70 us: CMP rises at 1.51 us + j*406.25 ns (j = 0..7), stays high four
 * periods (200 ns) and low four periods plus 6.25 ns (period/8), so its 8 rising edges fall at
 * 0, 6.25, ... 43.75 ns after a clock rising edge, and its 8 falling edges too:
@@ -36,8 +40,9 @@ xwire F VSS cparasitic c=40f
 .ends plate_load
 
 * supplies: the block alone on vvdd0, the kit buffers on vdrv
-vvdd0 vdd0 0 {vdd}
-vdrv vdrv 0 {vdd}
+* Both rise from 0 in 5 ns: from full supplies the operating point fails at ss_cold.
+vvdd0 vdd0 0 pwl(0 0 5n {vdd})
+vdrv vdrv 0 pwl(0 0 5n {vdd})
 vnode nb 0 1.5
 
 * clock and enable through 1 kOhm into kit buffers
@@ -63,10 +68,16 @@ rcmp cmps cmpr 1k
 xbcmp cmp cmpr vdrv 0 sg13g2_buf_1
 
 xdut ck cmp en reg f1 f2 f3 f4 g1l enb vdd0 0 nicop_clkbuf
-xl1 f1 0 nb plate_load
-xl2 f2 0 nb plate_load
-xl3 f3 0 nb plate_load
-xl4 f4 0 nb plate_load
+
+* plate loads, each behind an ammeter for its charging current
+vm1 f1 f1m 0
+xl1 f1m 0 nb plate_load
+vm2 f2 f2m 0
+xl2 f2m 0 nb plate_load
+vm3 f3 f3m 0
+xl3 f3m 0 nb plate_load
+vm4 f4 f4m 0
+xl4 f4m 0 nb plate_load
 xwcmp cmp 0 cparasitic c=20f
 xwreg reg 0 cparasitic c=20f
 xwenb enb 0 cparasitic c=30f
@@ -74,6 +85,7 @@ xwenb enb 0 cparasitic c=30f
 xwg1l g1l 0 cparasitic c=30f
 
 .save i(vvdd0) v(vdd0) v(f1) v(f2) v(f3) v(f4) v(enb) v(cmp) v(ck) v(en)
+.save i(vm1) i(vm2) i(vm3) i(vm4) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.s4)
 * 5 ns step limit between edges; the edges set their own steps (in a 4.97 us form of this deck at
 * tt, 1 ns and 5 ns limits gave the same figures within 2 ps and 0.1 %, at 168 and 155 CPU seconds)
 .tran 1n 5.02u 0 5n
@@ -94,22 +106,30 @@ let stagger_ns = -1e3
 let fall_skew_ns = -1e3
 let k = 1
 while k <= 8
+* F3 and F4 are searched from 20 ns before F1 and F2, so each pair is one edge wherever the
+* window starts, and a lead of F3 or F4 reads negative
   let t1f = -1
-  let t3f = -1
   let t2f = -1
-  let t4f = -1
-  meas tran t1f when v(f1)=$&vh fall=$&k from=$&ta to=$&tb
-  meas tran t3f when v(f3)=$&vh fall=$&k from=$&ta to=$&tb
-  meas tran t2f when v(f2)=$&vh fall=$&k from=$&ta to=$&tb
-  meas tran t4f when v(f4)=$&vh fall=$&k from=$&ta to=$&tb
   let t1r = -1
-  let t3r = -1
   let t2r = -1
-  let t4r = -1
+  meas tran t1f when v(f1)=$&vh fall=$&k from=$&ta to=$&tb
+  meas tran t2f when v(f2)=$&vh fall=$&k from=$&ta to=$&tb
   meas tran t1r when v(f1)=$&vh rise=$&k from=$&ta to=$&tb
-  meas tran t3r when v(f3)=$&vh rise=$&k from=$&ta to=$&tb
   meas tran t2r when v(f2)=$&vh rise=$&k from=$&ta to=$&tb
-  meas tran t4r when v(f4)=$&vh rise=$&k from=$&ta to=$&tb
+  let t3f = -1
+  let t4f = -1
+  let t3r = -1
+  let t4r = -1
+  if t1f > 0 & t2f > 0 & t1r > 0 & t2r > 0
+    let ts = t1f - 20e-9
+    meas tran t3f when v(f3)=$&vh fall=1 from=$&ts
+    let ts = t2f - 20e-9
+    meas tran t4f when v(f4)=$&vh fall=1 from=$&ts
+    let ts = t1r - 20e-9
+    meas tran t3r when v(f3)=$&vh rise=1 from=$&ts
+    let ts = t2r - 20e-9
+    meas tran t4r when v(f4)=$&vh rise=1 from=$&ts
+  end
   if t1f < 0 | t3f < 0 | t2f < 0 | t4f < 0 | t1r < 0 | t3r < 0 | t2r < 0 | t4r < 0
     echo "FAIL steady clocking: edge $&k missing"
     let gap_min_ns = -1e3
@@ -123,8 +143,8 @@ while k <= 8
   let tu2 = -1
   let tu4 = -1
   let ts = td - 20e-9
-  meas tran tu2 when v(f2)=$&vh rise=1 from=$&ts to=$&tb
-  meas tran tu4 when v(f4)=$&vh rise=1 from=$&ts to=$&tb
+  meas tran tu2 when v(f2)=$&vh rise=1 from=$&ts
+  meas tran tu4 when v(f4)=$&vh rise=1 from=$&ts
   if tu2 < 0 | tu4 < 0
     echo "FAIL steady clocking: phase 2 rise $&k missing"
     let gap_min_ns = -1e3
@@ -142,8 +162,8 @@ while k <= 8
   let tu1 = -1
   let tu3 = -1
   let ts = td - 20e-9
-  meas tran tu1 when v(f1)=$&vh rise=1 from=$&ts to=$&tb
-  meas tran tu3 when v(f3)=$&vh rise=1 from=$&ts to=$&tb
+  meas tran tu1 when v(f1)=$&vh rise=1 from=$&ts
+  meas tran tu3 when v(f3)=$&vh rise=1 from=$&ts
   if tu1 < 0 | tu3 < 0
     echo "FAIL steady clocking: phase 1 rise $&k missing"
     let gap_min_ns = -1e3
@@ -229,6 +249,59 @@ let ipk = 1
 meas tran ipk max idd0 from=$&ta to=$&tb
 let ipeak_ma = ipk*1e3
 
+* charge-control share of each plate's rising edge, eight edges
+let v90 = 0.9*vs
+foreach k 1 2 3 4
+  let ip = i(vm{$k})
+  let dcc = vs - v(xdut.s{$k})
+  let dpath = vs - v(f{$k})
+  let sh = 1e3
+  let shpk = 1e3
+  let j = 1
+  while j <= 8
+    let t5 = -1
+    meas tran t5 when v(f{$k})=$&v05 rise=$&j from=$&ta to=$&tb
+    if t5 < 0
+      echo "FAIL share: f$k rise $&j missing"
+      let sh = -1e3
+      let shpk = -1e3
+      break
+    end
+    let t90 = -1
+    meas tran t90 when v(f{$k})=$&v90 rise=1 from=$&t5
+    let t0 = t5 - 2e-9
+    let t1 = t5 + 20e-9
+    let ipm = -1
+    meas tran ipm max ip from=$&t0 to=$&t1
+    let i98 = 0.98*ipm
+    let tpk = -1
+    meas tran tpk when ip=$&i98 rise=1 from=$&t0 to=$&t1
+    if t90 < 0 | tpk < 0
+      echo "FAIL share: f$k rise $&j has no 90 % point or no current peak"
+      let sh = -1e3
+      let shpk = -1e3
+      break
+    end
+    let a = 0
+    let b = 1
+    meas tran a find dcc at=$&t90
+    meas tran b find dpath at=$&t90
+    if a/b < sh
+      let sh = a/b
+    end
+    let a = 0
+    let b = 1
+    meas tran a find dcc at=$&tpk
+    meas tran b find dpath at=$&tpk
+    if a/b < shpk
+      let shpk = a/b
+    end
+    let j = j + 1
+  end
+  let share_f{$k} = sh
+  let share_pk_f{$k} = shpk
+end
+
 * CMP sweep: every high pulse that ends within 150 ns after a CMP edge; a pulse whose rise lies
 * more than 100 ns before the edge counts from there. Every edge must see at least one pulse end
 * (the phase that was high when the clock stops or restarts falls within 150 ns).
@@ -293,6 +366,8 @@ meas tran enb_off_min min v(enb) from=4.95u to=5u
 print gap_min_ns stagger_ns fall_skew_ns
 print settle_f1_ns settle_f2_ns settle_f3_ns settle_f4_ns settle_ns
 print ipeak_ma pulse_min_ns plates_off_max enb_off_min
+print share_f1 share_f2 share_f3 share_f4
+print share_pk_f1 share_pk_f2 share_pk_f3 share_pk_f4
 .endc
 
 .end
