@@ -5,8 +5,9 @@
 
 .include ../spice/nicop.spice
 
-vvdd vdd 0 {vdd}
-vdrv vdrv 0 {vdd}
+* supplies rise from 0 in 20 ns: from full supplies the operating point failed at ss_cold
+vvdd vdd 0 pwl(0 0 20n {vdd})
+vdrv vdrv 0 pwl(0 0 20n {vdd})
 
 vclk clks 0 pulse(0 {vdd} 10n 0.5n 0.5n 24.5n 50n)
 rclk clks clkr 1k
