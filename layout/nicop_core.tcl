@@ -311,42 +311,51 @@ via 244.0 $vss_rail 2 4
 vwire m4 244.0 $vss_rail 117.0
 via 244.0 117.0 4 5
 
-# plate driver k beside its capacitor
+# plate driver k beside its capacitor; widths are the netlist's totals
+# The plate PMOS has four fingers with the plate on columns 1 and 3, so column 1 sits over the
+# NMOS drain and one Metal4 line joins them. The charge control has two, the node s on its middle.
 proc driver {s wcc wp wn} {
     global pitch vdd_rail logic_y
     set k [expr {$s + 1}]
     set x [expr {$s * $pitch}]
     set yp 150.0
     set yn 132.0
-    mos xp$k sg13_lv_pmos [expr {$x + 46.0}] $yp $wp 0.13
-    mos xcc$k sg13_lv_pmos [expr {$x + 49.0}] $yp $wcc 0.3
+    set wpf [expr {$wp / 4.0}]
+    set wccf [expr {$wcc / 2.0}]
+    mos xp$k sg13_lv_pmos [expr {$x + 46.255}] $yp $wpf 0.13 4
+    mos xcc$k sg13_lv_pmos [expr {$x + 49.0}] $yp $wccf 0.3 2
     mos xn$k sg13_lv_nmos [expr {$x + 46.0}] $yn $wn 0.13
-    set hy [expr {$wcc / 2.0 + 1.3}]
+    set hy [expr {max($wpf, $wccf) / 2.0 + 1.3}]
     box [expr {$x + 43.5}]um [expr {$yp - $hy}]um [expr {$x + 51.5}]um [expr {$yp + $hy}]um
     sg13g2::nwell_draw
     ptap [expr {$x + 53.5}] 126.0 138.0 0
 
     # charge-control node
-    hwire m3 [expr {$yp + 0.45}] [col xp$k 1] [col xcc$k 0]
-    tap xp$k 1 [expr {$yp + 0.45}]
-    tap xcc$k 0 [expr {$yp + 0.45}]
+    set y [expr {$yp + 0.45}]
+    hwire m3 $y [col xp$k 0] [col xcc$k 1]
+    foreach c {0 2 4} { tap xp$k $c $y }
+    tap xcc$k 1 $y
 
     # VDD
     set y [expr {$yp - 0.45}]
-    hwire m3 $y [col xcc$k 1] [expr {$x + 51.5}]
-    tap xcc$k 1 $y
+    hwire m3 $y [col xcc$k 0] [expr {$x + 51.5}]
+    tap xcc$k 0 $y
+    tap xcc$k 2 $y
     via [expr {$x + 51.5}] $y 1 4
     vwire m4 [expr {$x + 51.5}] $y $vdd_rail
     via [expr {$x + 51.5}] $vdd_rail 2 4
 
     # plate, up to the logic row too
-    set xf [col xp$k 0]
-    via $xf [expr {$yp - 1.4}] 2 4 0.3 0.5
+    set xf [col xp$k 1]
+    set y [expr {$yp - 1.4}]
+    hwire m3 $y $xf [col xp$k 3]
+    via [col xp$k 3] $y 2 3 0.3 0.5
+    via $xf $y 2 4 0.3 0.5
     via $xf [expr {$yn + 0.25}] 2 4 0.3 0.5
-    vwire m4 $xf [expr {$yn + 0.25}] [expr {$yp - 1.4}]
+    vwire m4 $xf [expr {$yn + 0.25}] $y
     via $xf 140.0 4 5
     rect m5 [expr {$x + 37.5}] 139.0 [expr {$xf + 0.3}] 141.0
-    vwire m4 $xf [expr {$yp - 1.4}] $logic_y
+    vwire m4 $xf $y $logic_y
 
     # driver input
     set xg [expr {$x + 44.0}]
@@ -358,6 +367,7 @@ proc driver {s wcc wp wn} {
 
     # charge-control gate
     set xc [expr {$x + 49.0}]
+    gatewire xcc$k 1 $xc
     via $xc [gateout xcc$k 1] 2 4 0.3 0.5
     vwire m4 $xc [gateout xcc$k 1] $logic_y
     via $xc 196.0 3 4
@@ -367,10 +377,10 @@ proc driver {s wcc wp wn} {
     rect m5 [expr {$x + 52.5}] 117.0 [expr {$x + 54.5}] 128.0
 }
 
-driver 0 12 6 3
-driver 1 12 6 1.5
-driver 2 12 6 1.5
-driver 3 8 4 1.5
+driver 0 7.5 24 3
+driver 1 7.5 24 1.5
+driver 2 7.5 24 1.5
+driver 3 5 16 1.5
 
 # plate NMOS sources, F1's through its charge control
 mos xcn1 sg13_lv_nmos 50.5 132.0 1.5 0.3
@@ -390,7 +400,7 @@ for {set k 2} {$k <= 4} {incr k} {
 }
 
 # F2 to stage 0's gate inverter
-via [col xp2 0] $t3 4 5
+via [col xp2 1] $t3 4 5
 
 # charge-control gates joined below the logic row
 hwire m3 196.0 49.0 235.0
