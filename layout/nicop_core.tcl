@@ -405,6 +405,157 @@ via [col xp2 1] $t3 4 5
 # charge-control gates joined below the logic row
 hwire m3 196.0 49.0 235.0
 
+# flip-flop nicop_dffr, drawn once as its own cell
+# Each P device sits over its N partner. Sources, drains and gates come into the channel between
+# the rows on Metal4 and meet one Metal3 track a net there; the supplies go out to Metal3 rails.
+# At 0.5 um the generator's gate via comes within 0.12 um of the source and drain Metal2 (M2.b),
+# so these devices are drawn without their vias and we take every terminal up from Metal1. A gate
+# leaves on Metal1 0.8 um to the right of its centre, clear of the source and drain columns, and
+# 1.31 um for the N device of the two pairs whose gates differ. Where a P and an N
+# terminal share a column on different nets, the P net's track lies above the N net's.
+# Ports leave the bottom edge on Metal4: D, C, CN, R and RB at the left, Q and QN at the right.
+set dffr(yn) 1.6
+set dffr(yp) 10.8
+set dffr(vdd) 12.4
+set dffr(tracks) {Q {mx sx} QN CN C D R RB m mb mq s}
+set dffr(ports) {D 0.4 C 0.91 CN 1.42 R 1.93 RB 2.44}
+
+# P device left, gate, right over N device left, gate, right; 1 for a separate N gate column
+set dffr(pairs) {
+    {min_p D C m          min_n D CN m          0}
+    {mnand_pa VDD m mq    mnand_na mx m mq      0}
+    {mnand_pb mq RB VDD   mnand_nb mx RB VSS    0}
+    {minv_p VDD mq mb     minv_n VSS mq mb      0}
+    {mhold_p mb CN m      mhold_n mb C m        1}
+    {sin_p mq CN s        sin_n mq C s          1}
+    {snor_pa VDD R sx     snor_nb VSS R Q       0}
+    {snor_pb sx s Q       snor_na VSS s Q       0}
+    {sinv_p VDD Q QN      sinv_n VSS Q QN       0}
+    {shold_p QN C s       shold_n QN CN s       0}
+}
+
+proc dffr_track {net} {
+    set k 0
+    foreach t $::dffr(tracks) {
+        if {$net in $t} { return [expr {3.2 + 0.55 * $k}] }
+        incr k
+    }
+    error "no track for $net"
+}
+
+# one terminal onto its track or rail, from a point of the device row
+proc dffr_join {net x y} {
+    switch $net {
+        VDD { set t $::dffr(vdd) }
+        VSS { set t 0.0 }
+        default {
+            set t [dffr_track $net]
+            lappend ::dffr_span($net) $x
+        }
+    }
+    vwire m4 $x $y $t
+    via $x $t 3 4 0.3 0.3
+}
+
+# a 0.5/0.13 um device with its gate's Metal1 run out to gateout on the side toward the channel
+proc dffr_mos {name type cx cy side} {
+    box -500um -500um -500um -500um
+    magic::gencell sg13g2::$type $name w 0.5 l 0.13 nf 1 guard 0 viasrc 0 viadrn 0 viagate 0
+    place $name $cx $cy
+    rect m1 [expr {$cx - 0.15}] [expr {min($cy + $side * 0.47, $cy + $side * 0.92)}] \
+        [expr {$cx + 0.15}] [expr {max($cy + $side * 0.47, $cy + $side * 0.92)}]
+
+    # the other gate contact alone is under the Metal1 minimum area
+    rect m1 [expr {$cx - 0.15}] [expr {min($cy - $side * 0.47, $cy - $side * 0.75)}] \
+        [expr {$cx + 0.15}] [expr {max($cy - $side * 0.47, $cy - $side * 0.75)}]
+}
+
+proc dffr_cell {} {
+    global dffr
+    load nicop_dffr
+    lassign [list $dffr(yn) $dffr(yp) $dffr(vdd)] yn yp vdd
+    array unset ::dffr_span
+    set cx 3.3
+    foreach pair $dffr(pairs) {
+        lassign $pair pn pl pg pr nn nl ng nr wide
+        dffr_mos $pn sg13_lv_pmos $cx $yp -1
+        dffr_mos $nn sg13_lv_nmos $cx $yn 1
+
+        # sources and drains
+        foreach side {-1 1} np [list $pl $pr] nq [list $nl $nr] {
+            set x [expr {$cx + $side * 0.255}]
+            foreach y [list $yp $yn] {
+                via $x $y 1 2 0.3 0.3
+                via $x $y 2 4 0.3 0.5
+            }
+            if {$np eq $nq} {
+                vwire m4 $x $yn $yp
+                dffr_join $np $x $yp
+            } else {
+                dffr_join $np $x $yp
+                dffr_join $nq $x $yn
+            }
+        }
+
+        # gates
+        set xp [expr {$cx + 0.8}]
+        set xn [expr {$cx + ($wide ? 1.31 : 0.8)}]
+        set gp [expr {$yp - 0.92}]
+        set gn [expr {$yn + 0.92}]
+        rect m1 [expr {$cx - 0.15}] [expr {$gp - 0.15}] [expr {$xp + 0.15}] [expr {$gp + 0.15}]
+        rect m1 [expr {$cx - 0.15}] [expr {$gn - 0.15}] [expr {$xn + 0.15}] [expr {$gn + 0.15}]
+        via $xp $gp 1 4 0.3 0.5
+        via $xn $gn 1 4 0.3 0.5
+        if {$pg eq $ng} {
+            vwire m4 $xp $gn $gp
+            dffr_join $pg $xp $gp
+        } else {
+            dffr_join $pg $xp $gp
+            dffr_join $ng $xn $gn
+        }
+        set last $cx
+        set cx [expr {$cx + ($wide ? 2.21 : 1.7)}]
+    }
+
+    # ports
+    set ports $dffr(ports)
+    lappend ports Q [expr {$last + 1.31}] QN [expr {$last + 1.82}]
+    set width [expr {$last + 2.25}]
+    set dffr(width) $width
+    set dffr(portx) $ports
+    foreach {name x} $ports {
+        dffr_join $name $x -0.6
+        pin $name m4 $x -0.45
+    }
+
+    # tracks
+    foreach net [array names ::dffr_span] {
+        set xs $::dffr_span($net)
+        hwire m3 [dffr_track $net] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    }
+
+    # rails, substrate tie and well
+    hwire m3 0.0 0.0 $width 0.6
+    hwire m3 $vdd 0.0 $width 0.6
+    box 2.9um -0.15um [expr {$width - 0.3}]um 0.15um
+    sg13g2::subconn_draw
+    box 2.9um [expr {$vdd - 0.15}]um [expr {$width - 0.7}]um [expr {$vdd + 0.15}]um
+    paint nsc
+    box grow c 0.07um
+    paint nsd
+    rect m1 2.85 [expr {$vdd - 0.15}] [expr {$width - 0.65}] [expr {$vdd + 0.15}]
+    rect nwell 2.4 [expr {$yp - 1.2}] [expr {$width - 0.1}] [expr {$vdd + 0.6}]
+    for {set x 3.5} {$x < $width - 0.5} {set x [expr {$x + 3.4}]} {
+        via $x 0.0 1 3 0.5 0.3
+        via $x $vdd 1 3 0.5 0.3
+    }
+    pin VSS m3 1.0 0.0
+    pin VDD m3 1.0 $vdd
+    load nicop_core
+}
+
+dffr_cell
+
 # ports and probes
 pin VOUT m3 247.0 [expr {$cy + 0.45}]
 pin VDD m2 120.0 $vdd_rail
