@@ -45,6 +45,7 @@ pending:
 # drawn pump core, build/layout/nicop_core.gds
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/nicop_core.tcl </dev/null
+	$(PYTHON_EXE) layout/rhigh_layers.py build/layout/nicop_core.gds
 
 layout-png: layout
 	klayout -zz -r doc/nicop_core_png.py

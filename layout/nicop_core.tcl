@@ -3,6 +3,8 @@
 
 crashbackups stop
 drc off
+gds readonly true
+gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 cellname rename (UNNAMED) nicop_core
 load nicop_core
 
@@ -390,8 +392,10 @@ tap xcn1 0 131.55
 hwire m3 132.45 [col xcn1 1] 53.5
 tap xcn1 1 132.45
 via 53.5 132.45 1 3
-vwire m2 50.5 [gateout xcn1 1] 142.7
-via 50.5 142.7 1 2
+# its gate on the bottom side of F1's well ring, at VDD
+set y [expr {150.0 - 3.0 - 1.3}]
+vwire m2 50.5 [gateout xcn1 1] $y
+via 50.5 $y 1 2
 for {set k 2} {$k <= 4} {incr k} {
     set x [expr {($k - 1) * $pitch}]
     hwire m3 131.55 [col xn$k 1] [expr {$x + 53.5}]
@@ -555,6 +559,249 @@ proc dffr_cell {} {
 }
 
 dffr_cell
+
+# logic row
+# The kit's cells sit in one row above a channel of Metal3 tracks that leads to the plate
+# drivers and the ports. A second channel above them leads to the flip-flops, the delay
+# resistors and their MIMs. Cell pins reach the tracks on Metal2, flip-flop ports, resistors and
+# driver inputs on Metal4. Each net's track is chosen by hand below; `route` only checks that
+# two nets never share a stretch of track.
+set row1_y 205.8
+set row2_y 215.7
+set ch1 {199.6 0.55}
+set ch2 {210.0 0.55}
+set rowx 100.0
+
+array set stdwidth {
+    sg13g2_inv_1 1.44 sg13g2_inv_2 1.92 sg13g2_nor2_1 1.92 sg13g2_nand2_1 1.92
+    sg13g2_nand3_1 2.4 sg13g2_buf_1 1.92 sg13g2_and2_2 2.88 sg13g2_fill_1 0.48
+}
+
+# pin access points on the cells' Metal1 pins
+# nor2 and nand3 have their output over an input column: Yu serves an output taken up, Yd one
+# taken down, and the input below or above it must leave the other way.
+array set stdpin {
+    sg13g2_inv_1,A {0.4675 1.685}   sg13g2_inv_1,Y {0.97 1.685}
+    sg13g2_inv_2,A {0.445 1.685}    sg13g2_inv_2,Y {1.35 1.685}
+    sg13g2_nor2_1,A {0.515 1.685}   sg13g2_nor2_1,B {1.4125 1.685}
+    sg13g2_nor2_1,Yu {1.41 2.7}     sg13g2_nor2_1,Yd {1.02 0.9}
+    sg13g2_nand2_1,A {1.435 1.685}  sg13g2_nand2_1,B {0.475 1.685}  sg13g2_nand2_1,Y {0.96 1.3}
+    sg13g2_nand3_1,A {1.95 1.6975}  sg13g2_nand3_1,B {1.03 1.6975}  sg13g2_nand3_1,C {0.475 1.6975}
+    sg13g2_nand3_1,Yu {1.925 2.76}
+    sg13g2_buf_1,A {0.4825 2.095}   sg13g2_buf_1,X {1.45 2.6}
+    sg13g2_and2_2,A {0.4425 0.6825} sg13g2_and2_2,B {0.975 1.67}    sg13g2_and2_2,X {1.94 2.7}
+    sg13g2_fill_1,F {0.24 1.9}
+}
+
+proc std {name type} {
+    global rowx row1_y
+    getcell $type child 0 0 parent ${rowx}um ${row1_y}um
+    identify $name
+    set ::inst($name) [list $type $rowx $row1_y]
+    set rowx [expr {$rowx + $::stdwidth($type)}]
+}
+
+proc ff {name x} {
+    getcell nicop_dffr child 0 0 parent ${x}um $::row2_y
+    identify $name
+    set ::inst($name) [list nicop_dffr $x $::row2_y]
+}
+
+# delay resistor and its MIM, both ends of the resistor taken down on Metal4
+proc delay {name x} {
+    global row2_y
+    box -500um -500um -500um -500um
+    magic::gencell sg13g2::rhigh r$name w 0.5 l 10 bar 0 guard 0
+    place r$name $x [expr {$row2_y + 6.2}]
+    set lo [expr {$row2_y + 0.92}]
+    set hi [expr {$row2_y + 11.48}]
+    # the generator's terminal pads are under the Metal2 minimum area
+    foreach y [list $lo $hi] {
+        rect m2 [expr {$x - 0.18}] [expr {$y - 0.25}] [expr {$x + 0.18}] [expr {$y + 0.25}]
+    }
+    via $x $lo 2 3 0.2 0.2
+    rect m3 [expr {$x - 0.15}] [expr {$lo - 0.25}] [expr {$x + 0.15}] [expr {$lo + 0.25}]
+    via $x $lo 3 4 0.3 0.3
+    via $x $hi 2 3 0.2 0.2
+    hwire m3 $hi $x [expr {$x + 0.7}]
+    via [expr {$x + 0.7}] $hi 3 4 0.3 0.3
+    via $x $hi 3 6
+
+    set cx [expr {$x + 5.4}]
+    cap c$name $cx [expr {$row2_y + 7.6}] 7
+    rect m6 [expr {$x - 1.2}] [expr {$row2_y + 9.5}] $cx [expr {$hi + 1.2}]
+    rect m5 [expr {$cx - 0.5}] [expr {$row2_y - 0.2}] [expr {$cx + 0.5}] [expr {$row2_y + 3.6}]
+    via $cx $row2_y 3 5
+    set ::inst($name) [list delay $x $row2_y]
+}
+
+proc channel {n} {
+    lassign [set ::ch$n] y0 dy
+    return $y0
+}
+
+# one net on track k of channel n (1 below the cells, 2 above)
+# Ends: cell.pin from the row, ft:cell through a fill cell, ff:cell.port from a flip-flop,
+# lo:name and hi:name from a delay resistor, drv:x from a driver input up to y = 199,
+# vdd:x from the cells' VDD rail, edge: the left edge of the macro.
+proc route {net n k ends} {
+    lassign [set ::ch$n] y0 dy
+    set t [expr {$y0 + $k * $dy}]
+    set xs {}
+    foreach end $ends {
+        switch -glob $end {
+            ft:* {
+                lassign $::inst([string range $end 3 end]) type x0 y
+                set x [expr {$x0 + 0.24}]
+                set ym [expr {$y + 1.9}]
+                vwire m2 $x $ym [expr {$n == 1 ? $t - 0.1 : $t + 0.1}] 0.2
+                via $x $t 2 3 0.2 0.3
+            }
+            ff:* {
+                lassign [split [string range $end 3 end] .] cell port
+                lassign $::inst($cell) type x0 y
+                set x [expr {$x0 + [dict get $::dffr(portx) $port]}]
+                vwire m4 $x [expr {$y - 0.6}] [expr {$t - 0.1}]
+                via $x $t 3 4 0.3 0.3
+            }
+            lo:* - hi:* {
+                lassign $::inst([string range $end 3 end]) type x0 y
+                if {[string match lo:* $end]} {
+                    set x $x0
+                    set ye [expr {$y + 0.92}]
+                } else {
+                    set x [expr {$x0 + 0.7}]
+                    set ye [expr {$y + 11.48}]
+                }
+                vwire m4 $x $ye [expr {$t - 0.1}]
+                via $x $t 3 4 0.3 0.3
+            }
+            drv:* {
+                set x [string range $end 4 end]
+                vwire m4 $x 199.0 [expr {$t + 0.1}]
+                via $x $t 3 4 0.3 0.3
+            }
+            vdd:* {
+                set x [string range $end 4 end]
+                set y [expr {$::row1_y + 3.78}]
+                via $x $y 1 2 0.2 0.3
+                vwire m2 $x $y [expr {$t + 0.1}] 0.2
+                via $x $t 2 3 0.2 0.3
+            }
+            edge {
+                set x 0.0
+            }
+            default {
+                lassign [split $end .] cell port
+                lassign $::inst($cell) type x0 y
+                lassign $::stdpin($type,$port) dx dy
+                set x [expr {$x0 + $dx}]
+                set y [expr {$y + $dy}]
+                via $x $y 1 2 0.2 0.3
+                vwire m2 $x $y [expr {$n == 1 ? $t - 0.1 : $t + 0.1}] 0.2
+                via $x $t 2 3 0.2 0.3
+            }
+        }
+        lappend xs $x
+    }
+    set x1 [tcl::mathfunc::min {*}$xs]
+    set x2 [tcl::mathfunc::max {*}$xs]
+    foreach {a b other} [lindex [array get ::tracks $n,$k] 1] {
+        if {$x1 < $b + 0.6 && $x2 > $a - 0.6} { error "$net and $other share track $k of channel $n" }
+    }
+    lappend ::tracks($n,$k) $x1 $x2 $net
+    hwire m3 $t $x1 $x2
+}
+
+# cells, left to right
+foreach {name type} {
+    xckn inv_1  xckp inv_1  xckd inv_1  xgate nor2_1  xgn inv_1  xenn inv_1  xenbuf inv_1
+    xcntrst nor2_1  xcntr inv_1  xrund nor2_1  xft fill_1  xreg and2_2  xenb inv_2  xccgate inv_1
+    xp1low nor2_1  xp1buf buf_1  xp2low nor2_1  xp2buf buf_1
+    xa1n nand3_1  xa1 inv_1  xd1drv inv_1  xx1 inv_1  xg1l inv_2  xx3 nand2_1
+    xa2n nand3_1  xa2 inv_1  xd2drv inv_1  xx2 inv_1  xx4 nand2_1
+} { std $name sg13g2_$type }
+set row1_end $rowx
+
+# flip-flops, then the delays: non-overlap p1 and p2, stagger 1 and 2
+foreach name {xb0 xb1 xb2 xb3 xrdy xrun} x {14.0 36.4 58.8 81.2 103.6 126.0} { ff $name $x }
+foreach name {p1 p2 d1 d2} x {151.0 162.6 174.2 185.8} { delay $name $x }
+
+# channel 1: ports, driver inputs and plates
+route CK 1 0 {edge xckn.A}
+route g 1 0 {xgate.Yd xgn.A xa1n.A}
+route x3 1 0 {xx3.Y drv:168.0}
+route EN 1 1 {edge xenn.A xenb.A xccgate.A}
+route a1 1 1 {xa1.Y xx1.A xg1l.A xx3.A}
+route x4 1 1 {xx4.Y drv:230.0}
+route CMP 1 2 {edge xrund.A xreg.B}
+route F3 1 2 "xp1low.B drv:[col xp3 1]"
+route REG 1 3 {edge xreg.X}
+route ENB 1 3 {xenb.Y drv:228.5}
+route x1 1 4 {drv:44.0 xx1.Y}
+route a2 1 4 {xa2.Y xx2.A xx4.A}
+route G1L 1 5 "drv:[expr {$pitch + 18.6}] xg1l.Y"
+route F1 1 6 "drv:[col xp1 1] xp1low.A"
+route F2 1 7 "drv:[col xp2 1] xp2low.A"
+route x2 1 8 {drv:106.0 xx2.Y}
+route g_n 1 9 {xgn.Y xa2n.A}
+route cnt_rb 1 10 {xcntrst.Yd xcntr.A}
+route run_d 1 10 {xrund.Yd ft:xft}
+route F4 1 10 "xp2low.B drv:[col xp4 1]"
+
+# channel 2: flip-flops, delays and the rest
+route b0_n 2 0 {ff:xb0.D ff:xb0.QN ff:xb1.C}
+route b2_n 2 0 {ff:xb2.D ff:xb2.QN ff:xb3.C}
+route VDD 2 0 {vdd:99.3 ff:xrdy.D}
+route en_n 2 0 {ff:xrdy.R ff:xrun.R xenn.Y xenbuf.A xcntrst.A}
+route a1_d 2 0 {hi:d1 xx3.B}
+route b1_n 2 1 {ff:xb1.D ff:xb1.QN ff:xb2.C}
+route b3_n 2 1 {ff:xb3.D ff:xb3.QN ff:xrdy.C}
+route en_int 2 1 {ff:xrdy.RB ff:xrun.RB xenbuf.Y}
+route p1_ld 2 1 {hi:p1 xa2n.B}
+route b0 2 2 {ff:xb0.Q ff:xb1.CN}
+route b1 2 2 {ff:xb1.Q ff:xb2.CN}
+route b2 2 2 {ff:xb2.Q ff:xb3.CN}
+route b3 2 2 {ff:xb3.Q ff:xrdy.CN}
+route run_d 2 2 {ft:xft ff:xrun.D}
+route p2_low 2 2 {xp2low.Yu xp2buf.A}
+route a2_n 2 2 {xa2n.Yu xa2.A xd2drv.A}
+route ck_i 2 3 {ff:xb0.C ff:xrun.CN xckp.Y xckd.A}
+route a1_n 2 3 {xa1n.Yu xa1.A xd1drv.A}
+route a2_d 2 3 {hi:d2 xx4.B}
+route ck_n 2 4 {ff:xb0.CN xckn.Y xckp.A xgate.A}
+route ready_n 2 4 {ff:xrdy.QN xrund.B}
+route p1_lb 2 4 {xp1buf.X lo:p1}
+route cnt_r 2 5 {ff:xb0.R ff:xb1.R ff:xb2.R ff:xb3.R xcntr.Y}
+route p1_low 2 5 {xp1low.Yu xp1buf.A}
+route p2_lb 2 5 {xp2buf.X lo:p2}
+route cnt_rb 2 6 {ff:xb0.RB ff:xb1.RB ff:xb2.RB ff:xb3.RB xcntr.A}
+route p2_ld 2 6 {hi:p2 xa1n.B}
+route ck_d 2 7 {xckd.Y ff:xrun.C}
+route a1_dr 2 7 {xd1drv.Y lo:d1}
+route run_n 2 8 {ff:xrun.QN xgate.B}
+route ready 2 9 {ff:xrdy.Q xcntrst.B xreg.A xa1n.C xa2n.C}
+route a2_dr 2 9 {xd2drv.Y lo:d2}
+
+# ccg straight down to the charge-control gates' line
+set x [expr {[lindex $inst(xccgate) 1] + 0.97}]
+via $x [expr {$row1_y + 1.685}] 1 2 0.2 0.3
+vwire m2 $x [expr {$row1_y + 1.685}] 195.9 0.2
+via $x 196.0 2 3 0.2 0.3
+
+# supplies: the cells' rails and the second row's rails, strapped to the core's rails at the left
+hwire m1 $row1_y 9.5 $row1_end 0.44
+hwire m1 [expr {$row1_y + 3.78}] 9.5 $row1_end 0.44
+hwire m3 $row2_y 9.5 196.0 0.6
+hwire m3 [expr {$row2_y + $dffr(vdd)}] 9.5 196.0 0.6
+vwire m2 10.0 $vdd_rail [expr {$row2_y + $dffr(vdd)}] 0.6
+via 10.0 [expr {$row1_y + 3.78}] 1 2
+via 10.0 [expr {$row2_y + $dffr(vdd)}] 2 3
+vwire m4 11.5 $vss_rail $row2_y 0.6
+via 11.5 $vss_rail 2 4
+via 11.5 $row1_y 1 4
+via 11.5 $row2_y 3 4
+foreach port {CK EN CMP REG} k {0 1 2 3} { pin $port m3 0.3 [expr {199.6 + 0.55 * $k}] }
 
 # ports and probes
 pin VOUT m3 247.0 [expr {$cy + 0.45}]
