@@ -3,6 +3,8 @@
 
 crashbackups stop
 drc off
+gds readonly true
+gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 cellname rename (UNNAMED) nicop_core
 load nicop_core
 
@@ -311,42 +313,51 @@ via 244.0 $vss_rail 2 4
 vwire m4 244.0 $vss_rail 117.0
 via 244.0 117.0 4 5
 
-# plate driver k beside its capacitor
+# plate driver k beside its capacitor; widths are the netlist's totals
+# The plate PMOS has four fingers with the plate on columns 1 and 3, so column 1 sits over the
+# NMOS drain and one Metal4 line joins them. The charge control has two, the node s on its middle.
 proc driver {s wcc wp wn} {
     global pitch vdd_rail logic_y
     set k [expr {$s + 1}]
     set x [expr {$s * $pitch}]
     set yp 150.0
     set yn 132.0
-    mos xp$k sg13_lv_pmos [expr {$x + 46.0}] $yp $wp 0.13
-    mos xcc$k sg13_lv_pmos [expr {$x + 49.0}] $yp $wcc 0.3
+    set wpf [expr {$wp / 4.0}]
+    set wccf [expr {$wcc / 2.0}]
+    mos xp$k sg13_lv_pmos [expr {$x + 46.255}] $yp $wpf 0.13 4
+    mos xcc$k sg13_lv_pmos [expr {$x + 49.0}] $yp $wccf 0.3 2
     mos xn$k sg13_lv_nmos [expr {$x + 46.0}] $yn $wn 0.13
-    set hy [expr {$wcc / 2.0 + 1.3}]
+    set hy [expr {max($wpf, $wccf) / 2.0 + 1.3}]
     box [expr {$x + 43.5}]um [expr {$yp - $hy}]um [expr {$x + 51.5}]um [expr {$yp + $hy}]um
     sg13g2::nwell_draw
     ptap [expr {$x + 53.5}] 126.0 138.0 0
 
     # charge-control node
-    hwire m3 [expr {$yp + 0.45}] [col xp$k 1] [col xcc$k 0]
-    tap xp$k 1 [expr {$yp + 0.45}]
-    tap xcc$k 0 [expr {$yp + 0.45}]
+    set y [expr {$yp + 0.45}]
+    hwire m3 $y [col xp$k 0] [col xcc$k 1]
+    foreach c {0 2 4} { tap xp$k $c $y }
+    tap xcc$k 1 $y
 
     # VDD
     set y [expr {$yp - 0.45}]
-    hwire m3 $y [col xcc$k 1] [expr {$x + 51.5}]
-    tap xcc$k 1 $y
+    hwire m3 $y [col xcc$k 0] [expr {$x + 51.5}]
+    tap xcc$k 0 $y
+    tap xcc$k 2 $y
     via [expr {$x + 51.5}] $y 1 4
     vwire m4 [expr {$x + 51.5}] $y $vdd_rail
     via [expr {$x + 51.5}] $vdd_rail 2 4
 
     # plate, up to the logic row too
-    set xf [col xp$k 0]
-    via $xf [expr {$yp - 1.4}] 2 4 0.3 0.5
+    set xf [col xp$k 1]
+    set y [expr {$yp - 1.4}]
+    hwire m3 $y $xf [col xp$k 3]
+    via [col xp$k 3] $y 2 3 0.3 0.5
+    via $xf $y 2 4 0.3 0.5
     via $xf [expr {$yn + 0.25}] 2 4 0.3 0.5
-    vwire m4 $xf [expr {$yn + 0.25}] [expr {$yp - 1.4}]
+    vwire m4 $xf [expr {$yn + 0.25}] $y
     via $xf 140.0 4 5
     rect m5 [expr {$x + 37.5}] 139.0 [expr {$xf + 0.3}] 141.0
-    vwire m4 $xf [expr {$yp - 1.4}] $logic_y
+    vwire m4 $xf $y $logic_y
 
     # driver input
     set xg [expr {$x + 44.0}]
@@ -358,6 +369,7 @@ proc driver {s wcc wp wn} {
 
     # charge-control gate
     set xc [expr {$x + 49.0}]
+    gatewire xcc$k 1 $xc
     via $xc [gateout xcc$k 1] 2 4 0.3 0.5
     vwire m4 $xc [gateout xcc$k 1] $logic_y
     via $xc 196.0 3 4
@@ -367,10 +379,10 @@ proc driver {s wcc wp wn} {
     rect m5 [expr {$x + 52.5}] 117.0 [expr {$x + 54.5}] 128.0
 }
 
-driver 0 12 6 3
-driver 1 12 6 1.5
-driver 2 12 6 1.5
-driver 3 8 4 1.5
+driver 0 7.5 24 3
+driver 1 7.5 24 1.5
+driver 2 7.5 24 1.5
+driver 3 5 16 1.5
 
 # plate NMOS sources, F1's through its charge control
 mos xcn1 sg13_lv_nmos 50.5 132.0 1.5 0.3
@@ -380,8 +392,10 @@ tap xcn1 0 131.55
 hwire m3 132.45 [col xcn1 1] 53.5
 tap xcn1 1 132.45
 via 53.5 132.45 1 3
-vwire m2 50.5 [gateout xcn1 1] 142.7
-via 50.5 142.7 1 2
+# its gate on the bottom side of F1's well ring, at VDD
+set y [expr {150.0 - 3.0 - 1.3}]
+vwire m2 50.5 [gateout xcn1 1] $y
+via 50.5 $y 1 2
 for {set k 2} {$k <= 4} {incr k} {
     set x [expr {($k - 1) * $pitch}]
     hwire m3 131.55 [col xn$k 1] [expr {$x + 53.5}]
@@ -390,10 +404,404 @@ for {set k 2} {$k <= 4} {incr k} {
 }
 
 # F2 to stage 0's gate inverter
-via [col xp2 0] $t3 4 5
+via [col xp2 1] $t3 4 5
 
 # charge-control gates joined below the logic row
 hwire m3 196.0 49.0 235.0
+
+# flip-flop nicop_dffr, drawn once as its own cell
+# Each P device sits over its N partner. Sources, drains and gates come into the channel between
+# the rows on Metal4 and meet one Metal3 track a net there; the supplies go out to Metal3 rails.
+# At 0.5 um the generator's gate via comes within 0.12 um of the source and drain Metal2 (M2.b),
+# so these devices are drawn without their vias and we take every terminal up from Metal1. A gate
+# leaves on Metal1 0.8 um to the right of its centre, clear of the source and drain columns, and
+# 1.31 um for the N device of the two pairs whose gates differ. Where a P and an N
+# terminal share a column on different nets, the P net's track lies above the N net's.
+# Ports leave the bottom edge on Metal4: D, C, CN, R and RB at the left, Q and QN at the right.
+set dffr(yn) 1.6
+set dffr(yp) 10.8
+set dffr(vdd) 12.4
+set dffr(tracks) {Q {mx sx} QN CN C D R RB m mb mq s}
+set dffr(ports) {D 0.4 C 0.91 CN 1.42 R 1.93 RB 2.44}
+
+# P device left, gate, right over N device left, gate, right; 1 for a separate N gate column
+set dffr(pairs) {
+    {min_p D C m          min_n D CN m          0}
+    {mnand_pa VDD m mq    mnand_na mx m mq      0}
+    {mnand_pb mq RB VDD   mnand_nb mx RB VSS    0}
+    {minv_p VDD mq mb     minv_n VSS mq mb      0}
+    {mhold_p mb CN m      mhold_n mb C m        1}
+    {sin_p mq CN s        sin_n mq C s          1}
+    {snor_pa VDD R sx     snor_nb VSS R Q       0}
+    {snor_pb sx s Q       snor_na VSS s Q       0}
+    {sinv_p VDD Q QN      sinv_n VSS Q QN       0}
+    {shold_p QN C s       shold_n QN CN s       0}
+}
+
+proc dffr_track {net} {
+    set k 0
+    foreach t $::dffr(tracks) {
+        if {$net in $t} { return [expr {3.2 + 0.55 * $k}] }
+        incr k
+    }
+    error "no track for $net"
+}
+
+# one terminal onto its track or rail, from a point of the device row
+proc dffr_join {net x y} {
+    switch $net {
+        VDD { set t $::dffr(vdd) }
+        VSS { set t 0.0 }
+        default {
+            set t [dffr_track $net]
+            lappend ::dffr_span($net) $x
+        }
+    }
+    vwire m4 $x $y $t
+    via $x $t 3 4 0.3 0.3
+}
+
+# a 0.5/0.13 um device with its gate's Metal1 run out to gateout on the side toward the channel
+proc dffr_mos {name type cx cy side} {
+    box -500um -500um -500um -500um
+    magic::gencell sg13g2::$type $name w 0.5 l 0.13 nf 1 guard 0 viasrc 0 viadrn 0 viagate 0
+    place $name $cx $cy
+    rect m1 [expr {$cx - 0.15}] [expr {min($cy + $side * 0.47, $cy + $side * 0.92)}] \
+        [expr {$cx + 0.15}] [expr {max($cy + $side * 0.47, $cy + $side * 0.92)}]
+
+    # the other gate contact alone is under the Metal1 minimum area
+    rect m1 [expr {$cx - 0.15}] [expr {min($cy - $side * 0.47, $cy - $side * 0.75)}] \
+        [expr {$cx + 0.15}] [expr {max($cy - $side * 0.47, $cy - $side * 0.75)}]
+}
+
+proc dffr_cell {} {
+    global dffr
+    load nicop_dffr
+    lassign [list $dffr(yn) $dffr(yp) $dffr(vdd)] yn yp vdd
+    array unset ::dffr_span
+    set cx 3.3
+    foreach pair $dffr(pairs) {
+        lassign $pair pn pl pg pr nn nl ng nr wide
+        dffr_mos $pn sg13_lv_pmos $cx $yp -1
+        dffr_mos $nn sg13_lv_nmos $cx $yn 1
+
+        # sources and drains
+        foreach side {-1 1} np [list $pl $pr] nq [list $nl $nr] {
+            set x [expr {$cx + $side * 0.255}]
+            foreach y [list $yp $yn] {
+                via $x $y 1 2 0.3 0.3
+                via $x $y 2 4 0.3 0.5
+            }
+            if {$np eq $nq} {
+                vwire m4 $x $yn $yp
+                dffr_join $np $x $yp
+            } else {
+                dffr_join $np $x $yp
+                dffr_join $nq $x $yn
+            }
+        }
+
+        # gates
+        set xp [expr {$cx + 0.8}]
+        set xn [expr {$cx + ($wide ? 1.31 : 0.8)}]
+        set gp [expr {$yp - 0.92}]
+        set gn [expr {$yn + 0.92}]
+        rect m1 [expr {$cx - 0.15}] [expr {$gp - 0.15}] [expr {$xp + 0.15}] [expr {$gp + 0.15}]
+        rect m1 [expr {$cx - 0.15}] [expr {$gn - 0.15}] [expr {$xn + 0.15}] [expr {$gn + 0.15}]
+        via $xp $gp 1 4 0.3 0.5
+        via $xn $gn 1 4 0.3 0.5
+        if {$pg eq $ng} {
+            vwire m4 $xp $gn $gp
+            dffr_join $pg $xp $gp
+        } else {
+            dffr_join $pg $xp $gp
+            dffr_join $ng $xn $gn
+        }
+        set last $cx
+        set cx [expr {$cx + ($wide ? 2.21 : 1.7)}]
+    }
+
+    # ports
+    set ports $dffr(ports)
+    lappend ports Q [expr {$last + 1.31}] QN [expr {$last + 1.82}]
+    set width [expr {$last + 2.25}]
+    set dffr(width) $width
+    set dffr(portx) $ports
+    foreach {name x} $ports {
+        dffr_join $name $x -0.6
+        pin $name m4 $x -0.45
+    }
+
+    # tracks
+    foreach net [array names ::dffr_span] {
+        set xs $::dffr_span($net)
+        hwire m3 [dffr_track $net] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    }
+
+    # rails, substrate tie and well
+    hwire m3 0.0 0.0 $width 0.6
+    hwire m3 $vdd 0.0 $width 0.6
+    box 2.9um -0.15um [expr {$width - 0.3}]um 0.15um
+    sg13g2::subconn_draw
+    box 2.9um [expr {$vdd - 0.15}]um [expr {$width - 0.7}]um [expr {$vdd + 0.15}]um
+    paint nsc
+    box grow c 0.07um
+    paint nsd
+    rect m1 2.85 [expr {$vdd - 0.15}] [expr {$width - 0.65}] [expr {$vdd + 0.15}]
+    rect nwell 2.4 [expr {$yp - 1.2}] [expr {$width - 0.1}] [expr {$vdd + 0.6}]
+    for {set x 3.5} {$x < $width - 0.5} {set x [expr {$x + 3.4}]} {
+        via $x 0.0 1 3 0.5 0.3
+        via $x $vdd 1 3 0.5 0.3
+    }
+    pin VSS m3 1.0 0.0
+    pin VDD m3 1.0 $vdd
+    load nicop_core
+}
+
+dffr_cell
+
+# logic row
+# The kit's cells sit in one row above a channel of Metal3 tracks that leads to the plate
+# drivers and the ports. A second channel above them leads to the flip-flops, the delay
+# resistors and their MIMs. Cell pins reach the tracks on Metal2, flip-flop ports, resistors and
+# driver inputs on Metal4. Each net's track is chosen by hand below; `route` only checks that
+# two nets never share a stretch of track.
+set row1_y 205.8
+set row2_y 215.7
+set ch1 {199.6 0.55}
+set ch2 {210.0 0.55}
+set rowx 100.0
+
+array set stdwidth {
+    sg13g2_inv_1 1.44 sg13g2_inv_2 1.92 sg13g2_nor2_1 1.92 sg13g2_nand2_1 1.92
+    sg13g2_nand3_1 2.4 sg13g2_buf_1 1.92 sg13g2_and2_2 2.88 sg13g2_fill_1 0.48
+}
+
+# pin access points on the cells' Metal1 pins
+# nor2 and nand3 have their output over an input column: Yu serves an output taken up, Yd one
+# taken down, and the input below or above it must leave the other way.
+array set stdpin {
+    sg13g2_inv_1,A {0.4675 1.685}   sg13g2_inv_1,Y {0.97 1.685}
+    sg13g2_inv_2,A {0.445 1.685}    sg13g2_inv_2,Y {1.35 1.685}
+    sg13g2_nor2_1,A {0.515 1.685}   sg13g2_nor2_1,B {1.4125 1.685}
+    sg13g2_nor2_1,Yu {1.41 2.7}     sg13g2_nor2_1,Yd {1.02 0.9}
+    sg13g2_nand2_1,A {1.435 1.685}  sg13g2_nand2_1,B {0.475 1.685}  sg13g2_nand2_1,Y {0.96 1.3}
+    sg13g2_nand3_1,A {1.95 1.6975}  sg13g2_nand3_1,B {1.03 1.6975}  sg13g2_nand3_1,C {0.475 1.6975}
+    sg13g2_nand3_1,Yu {1.925 2.76}
+    sg13g2_buf_1,A {0.4825 2.095}   sg13g2_buf_1,X {1.45 2.6}
+    sg13g2_and2_2,A {0.4425 0.6825} sg13g2_and2_2,B {0.975 1.67}    sg13g2_and2_2,X {1.94 2.7}
+    sg13g2_fill_1,F {0.24 1.9}
+}
+
+proc std {name type} {
+    global rowx row1_y
+    getcell $type child 0 0 parent ${rowx}um ${row1_y}um
+    identify $name
+    set ::inst($name) [list $type $rowx $row1_y]
+    set rowx [expr {$rowx + $::stdwidth($type)}]
+}
+
+proc ff {name x} {
+    getcell nicop_dffr child 0 0 parent ${x}um $::row2_y
+    identify $name
+    set ::inst($name) [list nicop_dffr $x $::row2_y]
+}
+
+# delay resistor and its MIM, both ends of the resistor taken down on Metal4
+proc delay {name x} {
+    global row2_y
+    box -500um -500um -500um -500um
+    magic::gencell sg13g2::rhigh r$name w 0.5 l 10 bar 0 guard 0
+    place r$name $x [expr {$row2_y + 6.2}]
+    set lo [expr {$row2_y + 0.92}]
+    set hi [expr {$row2_y + 11.48}]
+    # the generator's terminal pads are under the Metal2 minimum area
+    foreach y [list $lo $hi] {
+        rect m2 [expr {$x - 0.18}] [expr {$y - 0.25}] [expr {$x + 0.18}] [expr {$y + 0.25}]
+    }
+    via $x $lo 2 3 0.2 0.2
+    rect m3 [expr {$x - 0.15}] [expr {$lo - 0.25}] [expr {$x + 0.15}] [expr {$lo + 0.25}]
+    via $x $lo 3 4 0.3 0.3
+    via $x $hi 2 3 0.2 0.2
+    hwire m3 $hi $x [expr {$x + 0.7}]
+    via [expr {$x + 0.7}] $hi 3 4 0.3 0.3
+    via $x $hi 3 6
+
+    set cx [expr {$x + 5.4}]
+    cap c$name $cx [expr {$row2_y + 7.6}] 7
+    rect m6 [expr {$x - 1.2}] [expr {$row2_y + 9.5}] $cx [expr {$hi + 1.2}]
+    rect m5 [expr {$cx - 0.5}] [expr {$row2_y - 0.2}] [expr {$cx + 0.5}] [expr {$row2_y + 3.6}]
+    via $cx $row2_y 3 5
+    set ::inst($name) [list delay $x $row2_y]
+}
+
+proc channel {n} {
+    lassign [set ::ch$n] y0 dy
+    return $y0
+}
+
+# one net on track k of channel n (1 below the cells, 2 above)
+# Ends: cell.pin from the row, ft:cell through a fill cell, ff:cell.port from a flip-flop,
+# lo:name and hi:name from a delay resistor, drv:x from a driver input up to y = 199,
+# vdd:x from the cells' VDD rail, edge: the left edge of the macro.
+proc route {net n k ends} {
+    lassign [set ::ch$n] y0 dy
+    set t [expr {$y0 + $k * $dy}]
+    set xs {}
+    foreach end $ends {
+        switch -glob $end {
+            ft:* {
+                lassign $::inst([string range $end 3 end]) type x0 y
+                set x [expr {$x0 + 0.24}]
+                set ym [expr {$y + 1.9}]
+                vwire m2 $x $ym [expr {$n == 1 ? $t - 0.1 : $t + 0.1}] 0.2
+                via $x $t 2 3 0.2 0.3
+            }
+            ff:* {
+                lassign [split [string range $end 3 end] .] cell port
+                lassign $::inst($cell) type x0 y
+                set x [expr {$x0 + [dict get $::dffr(portx) $port]}]
+                vwire m4 $x [expr {$y - 0.6}] [expr {$t - 0.1}]
+                via $x $t 3 4 0.3 0.3
+            }
+            lo:* - hi:* {
+                lassign $::inst([string range $end 3 end]) type x0 y
+                if {[string match lo:* $end]} {
+                    set x $x0
+                    set ye [expr {$y + 0.92}]
+                } else {
+                    set x [expr {$x0 + 0.7}]
+                    set ye [expr {$y + 11.48}]
+                }
+                vwire m4 $x $ye [expr {$t - 0.1}]
+                via $x $t 3 4 0.3 0.3
+            }
+            drv:* {
+                set x [string range $end 4 end]
+                vwire m4 $x 199.0 [expr {$t + 0.1}]
+                via $x $t 3 4 0.3 0.3
+            }
+            vdd:* {
+                set x [string range $end 4 end]
+                set y [expr {$::row1_y + 3.78}]
+                via $x $y 1 2 0.2 0.3
+                vwire m2 $x $y [expr {$t + 0.1}] 0.2
+                via $x $t 2 3 0.2 0.3
+            }
+            edge {
+                set x 0.0
+            }
+            default {
+                lassign [split $end .] cell port
+                lassign $::inst($cell) type x0 y
+                lassign $::stdpin($type,$port) dx dy
+                set x [expr {$x0 + $dx}]
+                set y [expr {$y + $dy}]
+                via $x $y 1 2 0.2 0.3
+                vwire m2 $x $y [expr {$n == 1 ? $t - 0.1 : $t + 0.1}] 0.2
+                via $x $t 2 3 0.2 0.3
+            }
+        }
+        lappend xs $x
+    }
+    set x1 [tcl::mathfunc::min {*}$xs]
+    set x2 [tcl::mathfunc::max {*}$xs]
+    foreach {a b other} [lindex [array get ::tracks $n,$k] 1] {
+        if {$x1 < $b + 0.6 && $x2 > $a - 0.6} { error "$net and $other share track $k of channel $n" }
+    }
+    lappend ::tracks($n,$k) $x1 $x2 $net
+    hwire m3 $t $x1 $x2
+}
+
+# cells, left to right
+foreach {name type} {
+    xckn inv_1  xckp inv_1  xckd inv_1  xgate nor2_1  xgn inv_1  xenn inv_1  xenbuf inv_1
+    xcntrst nor2_1  xcntr inv_1  xrund nor2_1  xft fill_1  xreg and2_2  xenb inv_2  xccgate inv_1
+    xp1low nor2_1  xp1buf buf_1  xp2low nor2_1  xp2buf buf_1
+    xa1n nand3_1  xa1 inv_1  xd1drv inv_1  xx1 inv_1  xg1l inv_2  xx3 nand2_1
+    xa2n nand3_1  xa2 inv_1  xd2drv inv_1  xx2 inv_1  xx4 nand2_1
+} { std $name sg13g2_$type }
+set row1_end $rowx
+
+# flip-flops, then the delays: non-overlap p1 and p2, stagger 1 and 2
+foreach name {xb0 xb1 xb2 xb3 xrdy xrun} x {14.0 36.4 58.8 81.2 103.6 126.0} { ff $name $x }
+foreach name {p1 p2 d1 d2} x {151.0 162.6 174.2 185.8} { delay $name $x }
+
+# channel 1: ports, driver inputs and plates
+route CK 1 0 {edge xckn.A}
+route g 1 0 {xgate.Yd xgn.A xa1n.A}
+route x3 1 0 {xx3.Y drv:168.0}
+route EN 1 1 {edge xenn.A xenb.A xccgate.A}
+route a1 1 1 {xa1.Y xx1.A xg1l.A xx3.A}
+route x4 1 1 {xx4.Y drv:230.0}
+route CMP 1 2 {edge xrund.A xreg.B}
+route F3 1 2 "xp1low.B drv:[col xp3 1]"
+route REG 1 3 {edge xreg.X}
+route ENB 1 3 {xenb.Y drv:228.5}
+route x1 1 4 {drv:44.0 xx1.Y}
+route a2 1 4 {xa2.Y xx2.A xx4.A}
+route G1L 1 5 "drv:[expr {$pitch + 18.6}] xg1l.Y"
+route F1 1 6 "drv:[col xp1 1] xp1low.A"
+route F2 1 7 "drv:[col xp2 1] xp2low.A"
+route x2 1 8 {drv:106.0 xx2.Y}
+route g_n 1 9 {xgn.Y xa2n.A}
+route cnt_rb 1 10 {xcntrst.Yd xcntr.A}
+route run_d 1 10 {xrund.Yd ft:xft}
+route F4 1 10 "xp2low.B drv:[col xp4 1]"
+
+# channel 2: flip-flops, delays and the rest
+route b0_n 2 0 {ff:xb0.D ff:xb0.QN ff:xb1.C}
+route b2_n 2 0 {ff:xb2.D ff:xb2.QN ff:xb3.C}
+route VDD 2 0 {vdd:99.3 ff:xrdy.D}
+route en_n 2 0 {ff:xrdy.R ff:xrun.R xenn.Y xenbuf.A xcntrst.A}
+route a1_d 2 0 {hi:d1 xx3.B}
+route b1_n 2 1 {ff:xb1.D ff:xb1.QN ff:xb2.C}
+route b3_n 2 1 {ff:xb3.D ff:xb3.QN ff:xrdy.C}
+route en_int 2 1 {ff:xrdy.RB ff:xrun.RB xenbuf.Y}
+route p1_ld 2 1 {hi:p1 xa2n.B}
+route b0 2 2 {ff:xb0.Q ff:xb1.CN}
+route b1 2 2 {ff:xb1.Q ff:xb2.CN}
+route b2 2 2 {ff:xb2.Q ff:xb3.CN}
+route b3 2 2 {ff:xb3.Q ff:xrdy.CN}
+route run_d 2 2 {ft:xft ff:xrun.D}
+route p2_low 2 2 {xp2low.Yu xp2buf.A}
+route a2_n 2 2 {xa2n.Yu xa2.A xd2drv.A}
+route ck_i 2 3 {ff:xb0.C ff:xrun.CN xckp.Y xckd.A}
+route a1_n 2 3 {xa1n.Yu xa1.A xd1drv.A}
+route a2_d 2 3 {hi:d2 xx4.B}
+route ck_n 2 4 {ff:xb0.CN xckn.Y xckp.A xgate.A}
+route ready_n 2 4 {ff:xrdy.QN xrund.B}
+route p1_lb 2 4 {xp1buf.X lo:p1}
+route cnt_r 2 5 {ff:xb0.R ff:xb1.R ff:xb2.R ff:xb3.R xcntr.Y}
+route p1_low 2 5 {xp1low.Yu xp1buf.A}
+route p2_lb 2 5 {xp2buf.X lo:p2}
+route cnt_rb 2 6 {ff:xb0.RB ff:xb1.RB ff:xb2.RB ff:xb3.RB xcntr.A}
+route p2_ld 2 6 {hi:p2 xa1n.B}
+route ck_d 2 7 {xckd.Y ff:xrun.C}
+route a1_dr 2 7 {xd1drv.Y lo:d1}
+route run_n 2 8 {ff:xrun.QN xgate.B}
+route ready 2 9 {ff:xrdy.Q xcntrst.B xreg.A xa1n.C xa2n.C}
+route a2_dr 2 9 {xd2drv.Y lo:d2}
+
+# ccg straight down to the charge-control gates' line
+set x [expr {[lindex $inst(xccgate) 1] + 0.97}]
+via $x [expr {$row1_y + 1.685}] 1 2 0.2 0.3
+vwire m2 $x [expr {$row1_y + 1.685}] 195.9 0.2
+via $x 196.0 2 3 0.2 0.3
+
+# supplies: the cells' rails and the second row's rails, strapped to the core's rails at the left
+hwire m1 $row1_y 9.5 $row1_end 0.44
+hwire m1 [expr {$row1_y + 3.78}] 9.5 $row1_end 0.44
+hwire m3 $row2_y 9.5 196.0 0.6
+hwire m3 [expr {$row2_y + $dffr(vdd)}] 9.5 196.0 0.6
+vwire m2 10.0 $vdd_rail [expr {$row2_y + $dffr(vdd)}] 0.6
+via 10.0 [expr {$row1_y + 3.78}] 1 2
+via 10.0 [expr {$row2_y + $dffr(vdd)}] 2 3
+vwire m4 11.5 $vss_rail $row2_y 0.6
+via 11.5 $vss_rail 2 4
+via 11.5 $row1_y 1 4
+via 11.5 $row2_y 3 4
+foreach port {CK EN CMP REG} k {0 1 2 3} { pin $port m3 0.3 [expr {199.6 + 0.55 * $k}] }
 
 # ports and probes
 pin VOUT m3 247.0 [expr {$cy + 0.45}]
