@@ -2,125 +2,235 @@ NICOP design review
 ===================
 
 The plan was reviewed twice before any circuit existed, by reading the specification and the plan
-and working concrete cases through them by hand. Nothing was simulated in either round. Each
-finding below is a case that failed on paper, with its severity, the fix that went into the
-design, and the run that covers it. Results of those runs are in ``docs/review.md``.
+and working concrete cases through them by hand, and once more on the first circuit that
+regulated at every corner (commit e03de86), by reading it and running two of its benches. Each
+finding below is the case that failed, its severity, the fix that went into the design, the test
+or run that covers it and that run's result.
 
 Severity: *high* breaks a binding row or the part in silicon, *medium* costs margin on a row or
 makes a check blind, *low* costs time or area.
 
-First review
-------------
+Figures are from the schematic unless they say *extracted* (the drawn core, capacitance only).
+"Full run" is the ``signoff run`` of both configurations named in the README's results; a
+"single run" is ``signoff sim`` of one bench at one corner on the commit that the row names.
+
+First review (plan)
+-------------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 30 6 30 30
+   :widths: 4 24 6 22 20 24
 
    * - #
      - Failing case
      - Severity
      - Fix
      - Covered by
+     - Result
    * - R1
      - Node 4 sits at VOUT plus the output diode's Vsg at its peak current, about 3.5 V at
        ff_cold, above the 3.3 V node limit.
      - high
-     - Wide minimum-L output diode with its well on VOUT, F4 throttled hardest. Node 4 printed at
-       every corner.
-     - reg.vnode_max at ff_cold and ff_hot (locked row); core.vnode4_max at every corner
+     - Wide minimum-L output diode with its well on VOUT, F4 throttled hardest.
+     - reg.vnode_max, locked row vnode_max at ff_cold and ff_hot; printed at every corner
+     - Met, see the README's results (full run).
    * - R2
      - A rising-edge stagger longer than the non-overlap gap lets node 2 rise while node 3 is
        still high, so switch 2 conducts backwards.
      - high
-     - Only rising plate edges are staggered; the gap at the plates is at least the stagger plus
-       1 ns at ff_cold.
-     - clkbuf.gap_min_ns and core.gap_min_ns, core.rev_charge_pc
+     - Only rising plate edges are staggered, and the sensed phase passes the same rhigh-MIM
+       delay as the stagger (design note on the non-overlap gap).
+     - clkbuf bench, gap_min_ns against stagger_ns
+     - Gap over stagger 5.54/3.58 ns at tt, 8.22/5.28 at ss_cold, 7.05/4.20 at ss_hot,
+       4.43/3.01 at ff_cold, 4.32/2.61 at ff_hot (single runs of the compact-logic circuit, charge
+       control note). The reverse switch charge per cycle is not measured.
    * - R3
      - Node 1 refills from VDD through an unthrottled path, adding 0.5 to 1.9 mA at the phase 2
        edge.
      - high
-     - F1's falling edge is throttled by a charge-control NMOS; the refill is counted in the peak
-       current.
-     - reg.ipeak_ma (locked row ipeak)
+     - F1's falling edge is throttled by a charge-control NMOS.
+     - reg.ipeak_ma, locked row ipeak, over every burst of the 5 uA window
+     - Met at every corner (full run). The split of the supply current into drivers, refill
+       and pre-drivers is not made.
    * - R4
      - At ss_cold the switch inverters have no drive at start-up (body effect on the inverter
        NMOS).
      - high
      - A diode-connected hv PMOS beside each switch carries the start-up current.
-     - pump_startup bench at ss_cold from VOUT = 0 with 10 uA
+     - pumpstart bench from VOUT = 0 with 10 uA; reg.t_start_us at every corner
+     - The pump starts and regulates at every corner (startup row, full run). At the slow
+       corners the switches of stages 2 and 3 still get too little drive in steady pumping, which
+       is C3.
    * - R5
      - A re-enable runs the pump blind while the comparator's bias starts, and REG rises before
        the sequencer's lower bound.
      - medium
      - VOUT is discharged while EN is low; a 16-cycle ready counter holds RUN and REG low.
-     - modes bench: disable, re-enable, VOUT maximum and REG
+     - modes bench: 200 ns disable in regulation, re-enable; ready count in a cut of the clkbuf
+       bench
+     - tt, first circuit before the non-overlap delay: no overshoot (highest 2.084 V after the
+       re-enable), REG at most 0.4 mV during the ready count. The compact logic counts 16 CK edges
+       from EN, with EN rising while CK is low and while it is high (compact logic note). The
+       modes bench has not been run again on the compact logic.
    * - R6
      - A gating latch of the wrong polarity lets an asynchronous CMP edge cut a plate pulse to any
        width.
      - high
-     - The latch is transparent while the clock that the gate passes is low.
-     - clkbuf.pulse_min_ns over a sweep of the CMP edge across one clock period
+     - The latch is transparent while the clock that the gate passes is low. In the compact logic
+       the RUN flop's slave is that latch, clocked one inverter after the gate's clock.
+     - clkbuf bench, pulse_min_ns over a sweep of the CMP edge across one clock period
+     - Narrowest pulse 14.24 ns at tt, 16.41 at ff_cold, 9.86 at ss_cold, 10.91 at ss_hot,
+       16.10 at ff_hot; at the slow corners that is F4's own steady width, no runt (single runs).
    * - R7
      - The charge-control resistance spreads about 3x from ff_cold to ss_hot, so stage 4 does not
        settle at ss_hot.
      - medium
-     - Each stage's charge-control PMOS is sized on its own.
-     - clkbuf.settle_ns at ss_hot, clkbuf.ipeak_ma at ff_cold
+     - Each stage's charge control sized on its own (C4 resized them all).
+     - clkbuf.settle_fK_ns and clkbuf.ipeak_ma at every corner
+     - Slowest plate 13.25 ns at ss_hot (F1's throttled fall), 10.12 ns at ss_cold; block peak
+       1.516 mA at ff_cold (single runs).
    * - R8
      - Minimum-width rhigh units give a 3-sigma divider ratio error of 1.6 %, so ATEST fails about
        half of the mismatch draws.
      - high
      - Units of 1.2 um by 350 um.
-     - atest_mc and out_*_mc (locked rows); div bench
+     - atest_mc and out_*_mc, locked rows over ten samples
+     - See the README's results (full run). The divider-alone mismatch run is not made.
    * - R9
-     - ATEST on 20 pF behind the test tap settles with tau of about 9 us at ss_cold.
+     - ATEST on 20 pF behind the test tap settles with a time constant of about 9 us at ss_cold.
      - medium
-     - The atest bench starts VOUT, the tap and ATEST near their regulated values and prints the
-       drift over its window; the error uses means over whole ripple periods.
-     - atest.err_pct and atest.drift_pct
+     - The atest bench starts near regulation and fits ATEST's settling (C2).
+     - atest.err_pct and atest.settle_tau_us
+     - Fitted tau 6.09 us at tt and 8.80 us at ss_cold (single runs, design note on the ATEST
+       reading); the row is met at every corner (full run).
    * - R10
      - A PMOS-mirror load leaves the comparator's NMOS pair no Vds at ss_cold; a floating VREF
        lets the pump run open loop.
      - high
      - Folded input stage with PMOS current sources; weak pull-downs on VREF and TM.
-     - cmp bench at ss_cold; VREF = 0 case
+     - cmp bench with common mode 0.75, 0.833 and 0.9 V; vref0 bench
+     - Pair Vds at ss_cold 0.40/0.32/0.26 V. At ss_hot 0.24/0.16/0.10 V (single run, this
+       commit's circuit), below the plan's 0.2 V at the upper two, but above the 4 kT/q (0.13 V) that
+       weak-inversion saturation needs at the operating 0.833 V; offset -0.39 mV, hysteresis
+       10.9 mV and delay 31 ns there, -0.42 mV of offset at 0.9 V. Recorded, not changed. VREF
+       open: VOUT stays below 0.06 V at tt, ss_hot and ff_cold (first circuit), 0.020 V at
+       ss_cold and 0.351 V at ff_hot (single runs after the supplies were given a ramp, which
+       mended the failed operating point at ss_cold), the pump stopped.
    * - R11
      - CI had no CPU budget, with an estimate of 25 to 50 minutes on 8 cores.
      - low
-     - Transient lengths capped per bench; each bench's CPU time recorded.
-     - docs/notes/cpu-budget.md
+     - Each bench as long as its figures need; faults on short benches; CPU time recorded.
+     - CPU budget note
+     - See C6.
 
-Second review
--------------
+Second review (plan, before the first circuit)
+----------------------------------------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 30 6 30 30
+   :widths: 4 24 6 22 20 24
 
    * - #
      - Failing case
      - Severity
      - Fix
      - Covered by
+     - Result
    * - S1
      - The output diode's source-well junction is forward-biased on every transfer. In silicon its
        vertical PNP sends part of that charge to the substrate, but the models credit it to the
        well, so start-up and output rows could pass on a pump that delivers less.
      - high
      - The kit's vertical PNP (pnpMPA) sits on each pump PMOS whose source-well junction can
-       forward-bias, in every schematic run, so the lost charge is counted in every row.
+       forward-bias, in every run. It lives beside the drawn core (nicop_wells, on the core's
+       node ports), sized from the drawn p+ sources and wells, since the extraction draws no PNP.
      - every reg and core row; core.fwd_bias_max
+     - In every run of the full run.
    * - S2
      - In test mode the macro runs on TCLK. A sequencer clocked by CLK while TCLK is slower counts
        a stuck-high comparator's REG inside its window and passes a dead pump.
      - high
-     - The sequencer is clocked by the macro's selected clock (TCLK when TM = 1). A case with a
-       stuck-high comparator and TCLK slower than CLK goes into its bench.
-     - sequencer bench (not built yet; listed in signoff/pending)
+     - The sequencer is clocked by the macro's selected clock (TCLK when TM = 1), with a case of
+       a stuck-high comparator and TCLK slower than CLK in its bench.
+     - sequencer bench
+     - Not built yet (signoff/pending).
    * - S3
      - The vopen bench started VOUT above the limit, so a pump that settles at 2.72 V still read
        2.75 V after 15 us.
      - high
-     - VOUT and the pump nodes start below the limit (2.7 V), so incomplete settling can only
-       lower the reading; the figure is the lowest VOUT over the last 40 whole clock periods.
-     - core.vout_5u (locked row vopen)
+     - VOUT and the pump nodes start below the limit (2.7 V), and the figure is the lowest VOUT
+       over the last 40 clock periods.
+     - core.vout_5u, locked row vopen
+     - In place; vopen is still short at the slow corners (C3).
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 6 22 20 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - C1
+     - reg read ipeak, ripple and idd over one burst period (7.63 to 8.31 us at tt); over every
+       burst to the load step the same run gave 1.051 mA against 0.800 mA.
+     - medium
+     - The load steps 3 us after the first REG rise, and the window spans every whole burst
+       period from that rise to the last one before the step; the deck prints its start, end and
+       number of periods (design note on the regulation bench).
+     - reg.win_start_us, reg.win_end_us, reg.bursts at every corner and sample
+     - tt, single run: 8.16 to 10.52 us over 3 periods, ipeak 1.179 mA, ripple 73.1 mV. Every
+       corner in the full run.
+   * - C2
+     - The atest reading showed only 47 to 62 % of a ratio error, so a test divider 2 % off read
+       -0.75 % at ss_cold and passed.
+     - high
+     - ATEST starts 4 % high and its settled ratio is fitted from the settling itself, whether
+       or not VOUT is steady (design note on the ATEST reading); the fit has its own tests.
+     - [[fault]] atest_divider_slip (2 % ratio slip in the test divider alone) at every corner;
+       tests/atest_settled.tcl
+     - ss_cold, single runs: -0.035 % as drawn, -1.999 % with the slip. The fault is caught at
+       every corner in the full run.
+   * - C3
+     - The switches run backwards at ss_cold: their gate turn-off rests on node differences at
+       the hv PMOS threshold, so VOUT settles at 2.534 V against the 2.75 V of vopen.
+     - high
+     - A gate turn-off that does not rest on node differences, for example the pre-driver
+       coupled through a small capacitor onto each gate-inverter input. It changes the pump, so it
+       waits until the whole specification is built and gets one reviewer first; the layout
+       script keeps one more device a stage a small change (the stage procedure).
+     - core.vout_5u on the extracted core, locked row vopen
+     - Open (signoff/pending, with the figures of the full run).
+   * - C4
+     - The plate PMOS, not the charge-control PMOS, set each plate's edge, so the technique was
+       nominal.
+     - medium
+     - A wide plate PMOS behind a narrow charge-control PMOS of the same total resistance
+       (design note on the charge control).
+     - clkbuf.share_fK at every corner; shorted and present at tt and ff_cold (patched scratch
+       copies, outside CI)
+     - Charge control 0.84 to 0.89 of the on-resistance at every corner (0.46 to 0.54 before).
+       Shorting it now raises the block's peak from 1.04 to 4.37 mA at tt and from 1.52 to
+       7.50 mA at ff_cold (1.46 and 2.20 mA before). The regulated rows stay met (full run).
+   * - C5
+     - Each pnpMPA kept the kit's default collector of 13.3 um2, though its collector is the
+       switch's whole n-well, and solver stops were blamed on the tool.
+     - medium
+     - Every pnpMPA has the drawn well's area and perimeter (171.36 um2 and 52.4 um a switch,
+       128.48 um2 and 46.8 um for the output diode) and the drawn p+ source as its emitter.
+     - the final CI run's stopped runs
+     - See the README and signoff/pending: a row keeps a 'tool:' reason only for a stop that
+       the final CI run shows.
+   * - C6
+     - CI took 73 minutes for 35,100 CPU s with half the specification built.
+     - high
+     - Compact own flip-flops in place of the kit's (388 to 284 transistors in the macro, 8.5 to
+       5.5 ms a time point), each deck as long as its figures need (reg stops 5.5 us after the
+       first REG rise, atest 7.5 us), the core bench once a corner in its own configuration.
+     - CPU budget note
+     - See the CPU budget note for each bench's CPU time and the CI wall time.

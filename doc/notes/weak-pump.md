@@ -18,3 +18,8 @@ crowbar current. F4 and F3, the most throttled, cost the most.
 current rose to 18.2 uA with a 0.78 mA supply peak; 18 um and 30 um gave the same current, so
 12 um is where the plate inverter itself, not its charge control, sets the edge. F1's falling
 edge keeps its charge-control NMOS (R3).
+
+**Later.** The 12 um charge control left the plate PMOS with half of the on-resistance, so the
+charge control was nominal. Both were resized later (design note on the charge control): a 24 um
+plate PMOS behind 7.5 um of charge control gives the same edge with the charge control holding
+most of the resistance.
