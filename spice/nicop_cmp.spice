@@ -7,12 +7,14 @@ xenable enb EN VDD VSS sg13g2_inv_1
 
 * reference current, about 1.2 uA at tt
 * ten rppd units of 125 um (1.25 MOhm in all) rather than one long strip, for a compact layout;
-* pc, three units down, biases the cascodes
+* pc, two units down, biases the cascodes. Three units down left the input pair 0.06 V of Vds at
+* ff, 1.08 V and 105 C (triode); two give it 0.10 V there and still leave the PMOS sources 0.16 V
+* at ss_cold
 xMref pb pb VDD VDD sg13_lv_pmos w=2.4u l=4u
 xRref1 pb ref1 VSS rppd w=0.5u l=125u
-xRref2 ref1 ref2 VSS rppd w=0.5u l=125u
-xRref3 ref2 pc VSS rppd w=0.5u l=125u
-xRref4 pc ref4 VSS rppd w=0.5u l=125u
+xRref2 ref1 pc VSS rppd w=0.5u l=125u
+xRref3 pc ref3 VSS rppd w=0.5u l=125u
+xRref4 ref3 ref4 VSS rppd w=0.5u l=125u
 xRref5 ref4 ref5 VSS rppd w=0.5u l=125u
 xRref6 ref5 ref6 VSS rppd w=0.5u l=125u
 xRref7 ref6 ref7 VSS rppd w=0.5u l=125u
@@ -37,7 +39,7 @@ xMinn d2 INN tail VSS sg13_lv_nmos w=40u l=1u
 xMidle d1 nb tail VSS sg13_lv_nmos w=2u l=2u
 
 * folded stage
-* long PMOS sources (4 um) for matching; the fold leaves the pair 0.32 V of Vds at ss_cold (R10)
+* long PMOS sources (4 um) for matching; the fold leaves the pair 0.37 V of Vds at ss_cold and 0.20 V at ss_hot (R10)
 xMsrc1 d1 pb VDD VDD sg13_lv_pmos w=12u l=4u ng=5
 xMsrc2 d2 pb VDD VDD sg13_lv_pmos w=12u l=4u ng=5
 xMcas1 n1 pc d1 VDD sg13_lv_pmos w=4u l=1u

@@ -1,34 +1,49 @@
 # CPU budget
 
-Each bench's CPU time for one run, from the file times of the runs of the full signoff run of
-commit 1931a78 (clean clone, empty HOME, eight runs at once on eight cores; for part of it up to
-six scratch runs shared the machine, so these are upper figures). One ngspice run uses one
-thread. The schematic is simulated, with estimated wire loads.
+CI has 120 minutes and may get a machine with two cores, so the CPU time of a whole
+`signoff run` of both configurations is the budget that binds: about 14,000 CPU s fits two
+cores, and the specification aims at 30 minutes on eight. One ngspice run uses one thread, and a
+run's cost is the PSP evaluation of every device at every time point (about 8 ms a point for the
+first circuit's 388 MOS devices), so device count and simulated time are the levers.
 
-| bench | transient | runs in CI | mean a run | longest run | CPU in all | in CI because of |
+## What each lever gave
+
+Measured one at a time on the schematic at tt, before they were combined.
+
+| lever | measured on | before | after |
+|---|---|---|---|
+| own 20-transistor flip-flop for the kit's six 34-transistor ones and the clock gate (388 to 284 MOS in the macro) | core bench cut to 1 us, scratch copy | 30.5 CPU s, 8.5 ms a point | 17.1 CPU s, 5.5 ms a point |
+| the same | clkbuf bench, 5 us | 183 CPU s | 115 to 122 CPU s |
+| reg stops 5.5 us after the first REG rise (load step 3 us after it) instead of running 20 us | reg at tt | 20 us simulated | 13.7 us simulated (ends at 13.7 us, 639 CPU s before the compact logic) |
+| atest fits the settling over 1.5 to 7.5 us instead of averaging to 10 us | atest at tt | 10 us, 522 s mean | 7.5 us, 333 s |
+| the core bench in its own configuration, once a corner, not with the macro's rows | whole CI | 5 runs in nicop.toml | 5 runs in nicop_core.toml |
+| a looser solver (reltol 3e-4) | short trials, earlier session | | not taken: the core and atest benches stopped on 'timestep too small' |
+
+## Each bench in a whole run
+
+Full `signoff run signoff/nicop.toml` of commit 7aff180 (schematic core, wire estimates of the
+core already removed, compact logic and the new charge control), in a worktree with nothing beside
+it, eight runs at once on eight cores; one or two scratch runs shared the machine for part of it,
+so the times are upper figures. Times are from the run files (deck written to log closed).
+
+| bench | simulated | runs | mean a run | longest | CPU in all | rows |
 |---|---|---|---|---|---|---|
-| reg | 20 us | 20: five corners, ten samples, five at 10 uA | 1205 s | 1647 s (ss_cold) | 24103 s | out_*, startup, ipeak, ripple, idd, vnode_max, function* |
-| atest | 10 us | 15: five corners, ten samples | 522 s | 951 s | 7836 s | atest, atest_mc |
-| core | 8 us | 5 | 554 s | 597 s | 2771 s | vopen |
-| cmp | 14.5 us | 30 samples | 12 s | 18 s | 368 s | cmp_offset |
-| off | 4 us | 1, ff_hot | 53 s | 53 s | 53 s | idd_off |
-| clkbuf | 5 us | not run by CI (no row) | 306 s at tt | | | review R2, R3, R6, R7 |
-| pumpstart | 5 us | not run by CI | 388 s at tt | | | review R4 |
-| modes | 4 us | not run by CI | 200 s (before the non-overlap delay) | | | review R5 |
-| vref0 | 4 us | not run by CI | about 155 s | | | review R10 |
+| reg | until 5.5 us after the first REG rise, 22 us at most | 20: five corners, ten samples, five at 10 uA | 527 s (tt 438 s; 1205 s before) | 967 s (ss_cold at 10 uA, which never regulated within 22 us) | 10,531 s | out_*, startup, ipeak, ripple, idd, vnode_max, function* |
+| atest | 7.5 us | 15: five corners, ten samples | 284 s (522 s before) | 388 s (ss_cold) | 4,260 s | atest, atest_mc |
+| atest, fault atest_divider_slip | 7.5 us | 5, one a corner | about 300 s | | about 1,500 s | the fault |
+| cmp | 14.5 us | 30 samples | 13 s | 20 s | 388 s | cmp_offset |
+| off | 4 us | 1, ff_hot | 43 s | | 43 s | idd_off |
 
-The full run took 76 minutes of wall time for 35100 CPU seconds. reg is 69 % of it. A PSP model
-evaluation of the whole macro costs most of a time point: in a 1 us trial of the core at tt,
-90 % of the CPU time was spent loading the matrix, and cutting the ready counter's five
-flip-flops (170 of about 430 transistors) cut the time a point by 37 %. A clock edge takes about
-110 time points, and the clock keeps its edges in the idle stretches of regulation, so the step
-limit matters little (0.5, 2 and 5 ns gave 148, 129 and 127 thousand points in a 20 us reg run at
-tt, on the first-cut pump before this session's change).
+That run took 44 minutes of wall time and 14,358 CPU s (ngspice's user time as the shell's
+`time` reports it), against 76 minutes and 35,100 CPU s for the first circuit. The first run of
+signoff/nicop_core.toml (extracted core, core bench at five corners, DRC, LVS, extraction and the
+layout fault) took 2,000 CPU s with two cores.
 
-The shorter start-up of the stronger pump (7.0 us at tt, from 9.65 us) and the atest bench's
-10 us (from 14 us) brought the whole run down from 94 to 76 minutes; the CI run of commit da55bd4 on a clean clone,
-with nothing else on the machine, took 73 minutes (536 CPU minutes). What would halve it: the
-ready counter and the RUN latch as compact own cells in place of the kit's 34-transistor
-flip-flops, and a reg deck cut to 16 us now that start-up is within 10.4 us at every corner
-(both not done yet). The reg and atest benches carry time-outs of 50 and 40 minutes, since one
-reg run at ss_cold took 27 minutes here.
+## Where CI stands
+
+The final CI run's wall time is in the README. Two cores would take about 16,400 CPU s / 2, over
+two hours, which is still above the 120 minutes that CI allows on such a machine. What is left to
+take: the ten mismatch samples of reg (about 4,700 CPU s) carry the whole start-up only because
+out_min_mc and out_max_mc share the figure with the start-up rows, and the five 10 uA runs (about
+3,000 CPU s) serve stretch rows; both are fixed by the locked rows, so the next lever is the cost
+of a time point, not the count of runs.

@@ -52,3 +52,15 @@ help. What it needs is a turn-off that does not depend on node differences: a pu
 clock edge through a small capacitor (level-shifted from the pre-drivers, which lead each plate),
 so that each switch is off before its plate starts to fall and before the next plate rises. That
 is the next design step; vopen stays in signoff/pending until then.
+
+**On the drawn core.** The first run of signoff/nicop_core.toml (core extracted, compact logic,
+resized charge control, wells' PNPs from the drawing) read vopen as 3.154 V at tt, 3.539 V at
+ff_cold, 3.532 V at ff_hot and 2.771 V at ss_hot (rising 7.6 mV/us), so ss_hot now meets the
+row, but 2.155 V at ss_cold, still falling 25 mV/us. The same bench on the schematic core at
+ss_cold read 2.377 V, rising 77 mV/us at the end. A scratch copy of the core bench that starts
+every node at 0 and runs 16 us (extracted, ss_cold) shows the collapse directly: VOUT passes
+2.40 V at 10 us, peaks near 2.44 V at 12 us and falls to 2.20 V at 16 us with the clock running
+all the time. The regulated macro at ss_cold does not meet it (extracted, single reg run:
+start-up 8.75 us, VOUT 2.456 to 2.518 V), because each burst stops at 2.5 V long before the
+nodes compress. The crossings note adds a second cause at the slow corners: F4's high pulse is
+about 10 ns, no longer than its settling. Both go into the next pump change.
