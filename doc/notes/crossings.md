@@ -64,5 +64,15 @@ after its pair Vds was read and before its offset, so ff_cold has no offset figu
 
 ## Pump core (core)
 
-See the last table of the design note on switch 1's drive for vopen; the core's crossings are
-listed there with the slow corners.
+vopen is the lowest VOUT over the bench's last 2 us, and the slope is what is left of the settling.
+
+| crossing | vopen | slope | node 4 peak |
+|---|---|---|---|
+| ss_cold_hv | 2.145 V | +348 mV/us, still rising fast | 3.568 V |
+| ff_hot_lv | 2.893 V | +16 mV/us | 3.384 V |
+| ss_cold_passive_fast | 2.231 V | -24 mV/us | 2.870 V |
+| ff_cold_passive_slow | 3.461 V | +28 mV/us | 4.079 V |
+
+The unregulated output is short at both slow crossings, as at ss_cold (signoff/pending, vopen).
+The node peaks of the unregulated core (clock never stopped) are no row: in the macro the
+comparator stops the pump at 2.5 V, and reg's node peak stays within 3.284 V (above).
