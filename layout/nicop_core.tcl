@@ -461,6 +461,17 @@ proc dffr_join {net x y} {
     via $x $t 3 4 0.3 0.3
 }
 
+# a PMOS terminal at (x1, yp) and an NMOS one at (x2, yn): one drop where they share a net
+proc dffr_pair {np nq x1 yp x2 yn} {
+    if {$np eq $nq} {
+        vwire m4 $x1 $yn $yp
+        dffr_join $np $x1 $yp
+    } else {
+        dffr_join $np $x1 $yp
+        dffr_join $nq $x2 $yn
+    }
+}
+
 # a 0.5/0.13 um device with its gate's Metal1 run out to gateout on the side toward the channel
 proc dffr_mos {name type cx cy side} {
     box -500um -500um -500um -500um
@@ -492,13 +503,7 @@ proc dffr_cell {} {
                 via $x $y 1 2 0.3 0.3
                 via $x $y 2 4 0.3 0.5
             }
-            if {$np eq $nq} {
-                vwire m4 $x $yn $yp
-                dffr_join $np $x $yp
-            } else {
-                dffr_join $np $x $yp
-                dffr_join $nq $x $yn
-            }
+            dffr_pair $np $nq $x $yp $x $yn
         }
 
         # gates
@@ -510,13 +515,7 @@ proc dffr_cell {} {
         rect m1 [expr {$cx - 0.15}] [expr {$gn - 0.15}] [expr {$xn + 0.15}] [expr {$gn + 0.15}]
         via $xp $gp 1 4 0.3 0.5
         via $xn $gn 1 4 0.3 0.5
-        if {$pg eq $ng} {
-            vwire m4 $xp $gn $gp
-            dffr_join $pg $xp $gp
-        } else {
-            dffr_join $pg $xp $gp
-            dffr_join $ng $xn $gn
-        }
+        dffr_pair $pg $ng $xp $gp $xn $gn
         set last $cx
         set cx [expr {$cx + ($wide ? 2.21 : 1.7)}]
     }
