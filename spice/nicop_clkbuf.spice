@@ -82,7 +82,7 @@ xx4 x4 a2 a2_d VDD VSS sg13g2_nand2_1
 * Each plate PMOS draws from VDD through its own charge-control PMOS, gate low while EN = 1. We
 * make the charge-control PMOS the larger part of the on-resistance, about 0.85 of it at every
 * corner, and the plate PMOS wide behind it, so the pair keeps the edge of the earlier 12 um over
-* 6 um pair (doc/notes/charge-control.md). Only while a plate is still below about half of VDD
+* 6 um pair (design note on the charge control). Only while a plate is still below about half of VDD
 * does the plate PMOS take more of the drop: its source must sit a threshold above its gate.
 
 * plate F1, also slowed falling, so node 1 refills from VDD through switch 0 slowly
