@@ -33,7 +33,8 @@ First review (plan)
      - high
      - Wide minimum-L output diode with its well on VOUT, F4 throttled hardest.
      - reg.vnode_max, locked row vnode_max at ff_cold and ff_hot; printed at every corner
-     - Met, see the README's results (full run).
+     - Met: 3.216 V at ff_cold, 3.128 V at ff_hot (CI run, extracted).
+       3.284 V at the crossing ss_cold_hv (crossings note).
    * - R2
      - A rising-edge stagger longer than the non-overlap gap lets node 2 rise while node 3 is
        still high, so switch 2 conducts backwards.
@@ -50,17 +51,17 @@ First review (plan)
      - high
      - F1's falling edge is throttled by a charge-control NMOS.
      - reg.ipeak_ma, locked row ipeak, over every burst of the 5 uA window
-     - Met at every corner (full run). The split of the supply current into drivers, refill
-       and pre-drivers is not made.
+     - Met at four corners, 1.375 mA at ff_hot the highest (CI run, extracted); no value at
+       ss_cold, where regulation is lost (C3). The split of the supply current into drivers,
+       refill and pre-drivers is not made.
    * - R4
      - At ss_cold the switch inverters have no drive at start-up (body effect on the inverter
        NMOS).
      - high
      - A diode-connected hv PMOS beside each switch carries the start-up current.
      - pumpstart bench from VOUT = 0 with 10 uA; reg.t_start_us at every corner
-     - The pump starts and regulates at every corner (startup row, full run). At the slow
-       corners the switches of stages 2 and 3 still get too little drive in steady pumping, which
-       is C3.
+     - The pump starts at every corner, 9.25 us at ss_hot the slowest (startup row, CI run,
+       extracted). At ss_cold the switches lose their drive in steady pumping, which is C3.
    * - R5
      - A re-enable runs the pump blind while the comparator's bias starts, and REG rises before
        the sequencer's lower bound.
@@ -95,14 +96,15 @@ First review (plan)
      - high
      - Units of 1.2 um by 350 um.
      - atest_mc and out_*_mc, locked rows over ten samples
-     - See the README's results (full run). The divider-alone mismatch run is not made.
+     - atest_mc -0.49 to +0.43 % over ten samples; out_*_mc 2.445 to 2.540 V over the nine
+       samples that finished (CI run). The divider-alone mismatch run is not made.
    * - R9
      - ATEST on 20 pF behind the test tap settles with a time constant of about 9 us at ss_cold.
      - medium
      - The atest bench starts near regulation and fits ATEST's settling (C2).
      - atest.err_pct and atest.settle_tau_us
-     - Fitted tau 6.09 us at tt and 8.80 us at ss_cold (single runs, design note on the ATEST
-       reading); the row is met at every corner (full run).
+     - Fitted tau 3.6 us at ff_hot to 8.8 us at ss_cold; the row is met at every corner, -0.19 %
+       at tt the largest (CI run, extracted).
    * - R10
      - A PMOS-mirror load leaves the comparator's NMOS pair no Vds at ss_cold; a floating VREF
        lets the pump run open loop.
@@ -184,8 +186,8 @@ Review of the first circuit
        period from that rise to the last one before the step; the deck prints its start, end and
        number of periods (design note on the regulation bench).
      - reg.win_start_us, reg.win_end_us, reg.bursts at every corner and sample
-     - tt, single run: 8.16 to 10.52 us over 3 periods, ipeak 1.179 mA, ripple 73.1 mV. Every
-       corner in the full run.
+     - tt, single run: 8.16 to 10.52 us over 3 periods, ipeak 1.179 mA, ripple 73.1 mV. In the
+       CI run every corner but ss_cold has 3 or 4 periods; ss_cold has none (C3).
    * - C2
      - The atest reading showed only 47 to 62 % of a ratio error, so a test divider 2 % off read
        -0.75 % at ss_cold and passed.
@@ -195,7 +197,7 @@ Review of the first circuit
      - [[fault]] atest_divider_slip (2 % ratio slip in the test divider alone) at every corner;
        tests/atest_settled.tcl
      - ss_cold, single runs: -0.035 % as drawn, -1.999 % with the slip. The fault is caught at
-       every corner in the full run.
+       every corner in the full run of commit 7aff180 (schematic) and in the CI run.
    * - C3
      - The switches run backwards at ss_cold: their gate turn-off rests on node differences at
        the hv PMOS threshold, so VOUT settles at 2.534 V against the 2.75 V of vopen.
@@ -205,7 +207,9 @@ Review of the first circuit
        waits until the whole specification is built and gets one reviewer first; the layout
        script keeps one more device a stage a small change (the stage procedure).
      - core.vout_5u on the extracted core, locked row vopen
-     - Open (signoff/pending, with the figures of the full run).
+     - Open. vopen 2.155 V at ss_cold on the extracted core; in the CI run the regulated macro
+       at ss_cold loses regulation after its first burst (design note on the regulation at
+       ss_cold), so out_min, ipeak, ripple and function at ss_cold are in signoff/pending too.
    * - C4
      - The plate PMOS, not the charge-control PMOS, set each plate's edge, so the technique was
        nominal.
@@ -216,7 +220,8 @@ Review of the first circuit
        copies, outside CI)
      - Charge control 0.84 to 0.89 of the on-resistance at every corner (0.46 to 0.54 before).
        Shorting it now raises the block's peak from 1.04 to 4.37 mA at tt and from 1.52 to
-       7.50 mA at ff_cold (1.46 and 2.20 mA before). The regulated rows stay met (full run).
+       7.50 mA at ff_cold (1.46 and 2.20 mA before). The regulated rows stay met at four corners
+       (CI run); ss_cold is C3.
    * - C5
      - Each pnpMPA kept the kit's default collector of 13.3 um2, though its collector is the
        switch's whole n-well, and solver stops were blamed on the tool.
@@ -224,8 +229,9 @@ Review of the first circuit
      - Every pnpMPA has the drawn well's area and perimeter (171.36 um2 and 52.4 um a switch,
        128.48 um2 and 46.8 um for the output diode) and the drawn p+ source as its emitter.
      - the final CI run's stopped runs
-     - See the README and signoff/pending: a row keeps a 'tool:' reason only for a stop that
-       the final CI run shows.
+     - One stop in the CI run's 71 runs: reg at tt, sample 2, at 11.18 us, reported at the PNP
+       of switch 0's well (four in the first circuit's 76). out_min_mc and out_max_mc keep
+       'tool:' rows for it.
    * - C6
      - CI took 73 minutes for 35,100 CPU s with half the specification built.
      - high

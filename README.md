@@ -9,10 +9,12 @@ raises REG. A test mode runs the pump from a tester clock and brings VOUT/3 out 
 
 Status: the whole circuit on transistors, with the pump core and its clock buffers drawn in
 Magic (DRC clean, LVS matched) and simulated extracted in every bench of the macro. It regulates at
-all five corners, in every mismatch sample and at the four crossings of the ranges. The unregulated
-output (vopen) is still short at the slow corner, and the real-number model, the self-test sequencer
-with its flow and the datasheet are not built yet. Every limit that is not met, and every part not
-built, stands in `signoff/pending`, which CI prints.
+four of the five corners, in the mismatch samples and at the four crossings of the ranges. At
+ss_cold the extracted pump starts but loses regulation after its first burst, and its unregulated
+output (vopen) is short there: the pump's switches lose their gate drive at the slow corner, which
+the next pump change addresses. The real-number model, the self-test sequencer with its flow and
+the datasheet are not built yet. Every limit that is not met, and every part not built, stands in
+`signoff/pending`, which CI prints.
 
 ## Block diagram
 
@@ -45,7 +47,36 @@ TCLK ─┼──┤ tmux: TG  ├────►│ clkbuf: ready counter,   �
 
 ## Results
 
-RESULTS_TABLE
+Figures from the CI run (`.ci/run` on a clean clone with an empty HOME) of commit CICOMMIT:
+SIGNOFF OPEN for both configurations in CIMIN minutes of wall time. The pump core with its clock
+buffers is extracted (capacitance only) in every figure; the dividers, comparator and test mux are
+schematic with estimated wire loads. Worst over the five corners unless stated.
+
+| row | limit | tt | worst | where | status |
+|---|---|---|---|---|---|
+| out_min | at least 2.40 V | 2.449 V | 2.275 V | ss_cold | pending: at ss_cold the pump loses regulation after its first burst (2.439 V at ff_hot, the worst of the other four) |
+| out_max | at most 2.60 V | 2.532 V | 2.544 V | ff_hot | met |
+| out_min_mc | at least 2.40 V, 10 samples | | 2.445 V | tt sample 10 | pending: sample 2 stopped on 'timestep too small' (tool) |
+| out_max_mc | at most 2.60 V, 10 samples | | 2.540 V | tt sample 6 | pending: the same stopped sample |
+| startup | at most 20 us | 6.36 us | 9.25 us | ss_hot | met |
+| ipeak | at most 2.0 mA | 1.004 mA | 1.375 mA | ff_hot | pending: no value at ss_cold (no second burst) |
+| ripple | at most 120 mV | 78.2 mV | 97.9 mV | ff_hot | pending: no value at ss_cold |
+| idd | at most 200 uA, tt | 75.9 uA | | | met |
+| atest | within 1 % | -0.19 % | -0.19 % | tt | met |
+| atest_mc | within 1 %, 10 samples | | -0.49 % | tt sample 3 | met |
+| idd_off (stretch) | at most 1 uA, ff_hot | | IDDOFF | ff_hot | missed, gates nothing |
+| out_*_10u (stretch) | 2.40 to 2.60 V, 120 mV at 10 uA | | | | not measured: at ss_cold REG first rises after the 22 us run |
+| vnode_max | at most 3.3 V, fast corners | | 3.216 V | ff_cold | met |
+| cmp_offset | sigma at most 3 mV, 30 samples | CMPSIG | | | met |
+| function_tt | 2.40 to 2.60 V, tt | 2.488 V | | | met |
+| function | 2.40 to 2.60 V | 2.488 V | 2.480 V | ss_hot | pending: no value at ss_cold |
+| vopen (nicop_core) | at least 2.75 V | VOPENTT | VOPENSS | ss_cold | pending |
+| model_startup, seq_*, flow_* | | | | | not built yet |
+
+Both planted faults are caught: a 2 % ratio slip in the test divider fails atest at every corner,
+and switch wells tied to their input node fail LVS. `make test` writes each configuration's whole
+table to build/signoff/NAME/spec/table.md. The design notes give the schematic figures where they
+differ, and the crossings of the ranges (regulated rows met at all four).
 
 ## The drawn core
 
