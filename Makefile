@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all sim bench test unit signoff pending layout layout-png crossings clean
+.PHONY: all sim bench test unit signoff pending layout layout-png crossings clean seq flow
 
 all: test
 
@@ -27,10 +27,11 @@ test:
 	done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
-# the own measures: ATEST's settled-ratio extrapolation and the layout-rules script
+# the own measures: ATEST's settled-ratio extrapolation, the layout-rules script and the flow's report reading
 unit:
 	tclsh tests/atest_settled.tcl
 	$(PYTHON_EXE) tests/rules/run.py
+	tclsh tests/flow_reports.tcl
 
 signoff:
 	@status=0; for config in $(CONFIGS); do \
@@ -71,3 +72,10 @@ crossings:
 	@for corner in ss_cold_hv ff_hot_lv ss_cold_passive_fast ff_cold_passive_slow; do \
 	  $(SIGNOFF) sim sweeps/crossings.toml $(BENCH) --corner $$corner --samples 0; \
 	done
+
+# the self-test sequencer: its bench around the model with the reset test, and the stock flow in build/flow
+seq:
+	$(SIGNOFF) sim signoff/nicop.toml seq --corner tt --samples 0
+
+flow:
+	$(SIGNOFF) sim signoff/nicop.toml flow --corner tt --samples 0
