@@ -4,13 +4,17 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all sim bench test unit signoff pending layout layout-png crossings clean
+.PHONY: all sim bench test unit signoff pending layout layout-png crossings clean datasheet plot-tools
 
 all: test
 
-# main job: the whole macro regulating at one corner
-sim:
+# main job: the whole macro regulating at one corner, and its start-up plot in build/sim/
+sim: plot-tools
 	$(SIGNOFF) sim signoff/nicop.toml reg --corner $(CORNER) --samples 0
+	@mkdir -p build/sim
+	gnuplot -c sweeps/datasheet/startup.gp build/signoff/nicop/spec/reg/$(CORNER)/reg.dat \
+	  build/sim/startup_$(CORNER).png "reg at $(CORNER), 5 uA and 20 pF, core extracted (make sim)"
+	@echo "start-up plot: build/sim/startup_$(CORNER).png"
 
 # any bench at one corner, e.g. make bench BENCH=core CORNER=ss_cold
 bench:
@@ -71,3 +75,66 @@ crossings:
 	@for corner in ss_cold_hv ff_hot_lv ss_cold_passive_fast ff_cold_passive_slow; do \
 	  $(SIGNOFF) sim sweeps/crossings.toml $(BENCH) --corner $$corner --samples 0; \
 	done
+
+# gnuplot for the plots, from Debian's gnuplot-nox where it is missing
+plot-tools:
+	@command -v gnuplot >/dev/null || { apt-get update && apt-get install -y gnuplot-nox; }
+
+# The datasheet's runs and plots, outside CI: the core into no load, 40 and 10 MOhm with its
+# charge control present and shorted (the patch, on a copy of the project), extracted, the
+# 10 MOhm pair again on the schematic, and reg at tt for the start-up and regulation plots.
+# Three runs at a time, each timed; every run's figures land in build/datasheet/figures.txt.
+DATASHEET := build/datasheet
+DATASHEET_LOADS := 1e15 40e6 10e6
+DATASHEET_RUNS := $(foreach load,$(DATASHEET_LOADS),present_$(load) shorted_$(load)) \
+  present_sch_10e6 shorted_sch_10e6 reg_tt
+RUN_TIMED := bash -c 'TIMEFORMAT="cpu_s = %U user, %S sys"; time "$$@"' timed
+
+datasheet: layout plot-tools
+	rm -rf $(DATASHEET)
+	$(MAKE) --no-print-directory $(DATASHEET)/copy
+	$(MAKE) --no-print-directory -j3 $(DATASHEET_RUNS:%=$(DATASHEET)/%.txt)
+	cat $(DATASHEET_RUNS:%=$(DATASHEET)/%.txt) > $(DATASHEET)/figures.txt
+	gnuplot -c sweeps/datasheet/startup.gp $(DATASHEET)/reg_tt/spec/reg/tt_iload_5u/reg.dat \
+	  doc/datasheet_startup.png "Start-up at tt, 5 uA and 20 pF, core extracted (reg)"
+	gnuplot -c sweeps/datasheet/regulation.gp $(DATASHEET)/reg_tt/spec/reg/tt_iload_5u/reg.dat \
+	  doc/datasheet_regulation.png "Regulation at tt, 5 uA and 20 pF, core extracted (reg)"
+	gnuplot -c sweeps/datasheet/edge_current.gp \
+	  $(DATASHEET)/present_10e6/spec/chargecontrol/tt_rload_10e6/chargecontrol.dat \
+	  $(DATASHEET)/shorted_10e6/spec/chargecontrol/tt_rload_10e6/chargecontrol.dat \
+	  doc/datasheet_edge_current.png "Core supply current, tt, 10 MOhm, core extracted (chargecontrol)"
+	@cat $(DATASHEET)/figures.txt
+
+# the shorted version: a copy of the project with the patch applied and its own drawn core
+$(DATASHEET)/copy:
+	mkdir -p $@
+	git ls-files -co --exclude-standard | tar -cf - -T - | tar -xf - -C $@
+	cd $@ && patch -p1 < sweeps/datasheet/charge_control_shorted.patch
+	$(MAKE) --no-print-directory -C $@ layout
+
+$(DATASHEET)/present_sch_%.txt:
+	$(RUN_TIMED) $(SIGNOFF) sim sweeps/datasheet.toml chargecontrol --corner tt --samples 0 \
+	  --schematic --at rload=$* --out $(DATASHEET)/present_sch_$* > $@.part 2>&1
+	mv $@.part $@
+
+$(DATASHEET)/shorted_sch_%.txt:
+	cd $(DATASHEET)/copy && $(RUN_TIMED) $(SIGNOFF) sim sweeps/datasheet.toml chargecontrol \
+	  --corner tt --samples 0 --schematic --at rload=$* --out $(CURDIR)/$(DATASHEET)/shorted_sch_$* \
+	  > $(CURDIR)/$@.part 2>&1
+	mv $@.part $@
+
+$(DATASHEET)/present_%.txt:
+	$(RUN_TIMED) $(SIGNOFF) sim sweeps/datasheet.toml chargecontrol --corner tt --samples 0 \
+	  --at rload=$* --out $(DATASHEET)/present_$* > $@.part 2>&1
+	mv $@.part $@
+
+$(DATASHEET)/shorted_%.txt:
+	cd $(DATASHEET)/copy && $(RUN_TIMED) $(SIGNOFF) sim sweeps/datasheet.toml chargecontrol \
+	  --corner tt --samples 0 --at rload=$* --out $(CURDIR)/$(DATASHEET)/shorted_$* \
+	  > $(CURDIR)/$@.part 2>&1
+	mv $@.part $@
+
+$(DATASHEET)/reg_tt.txt:
+	$(RUN_TIMED) $(SIGNOFF) sim signoff/nicop.toml reg --corner tt --samples 0 --at iload=5u \
+	  --out $(DATASHEET)/reg_tt > $@.part 2>&1
+	mv $@.part $@
