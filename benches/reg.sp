@@ -128,6 +128,11 @@ print ripple0_mv
 
 * pump nodes, enable to end
 meas tran vnode_max max vnode from=0.2u to=$&tlast
+
+* waveforms for the start-up plot of make sim
+set wr_singlescale
+set wr_vecnames
+wrdata reg.dat v(EN) v(VOUT) v(REG) idd
 .endc
 
 .end
