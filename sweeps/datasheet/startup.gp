@@ -13,6 +13,7 @@ set title ARG3 noenhanced
 set xlabel "time from EN (us)"
 set ylabel "VOUT (V)"
 set y2label "REG (V)"
+set xrange [-0.5:*]
 set yrange [0:2.8]
 set y2range [0:2.8]
 set ytics nomirror
