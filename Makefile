@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all sim bench test unit signoff pending layout layout-png crossings clean datasheet plot-tools
+.PHONY: all sim bench test unit signoff pending layout layout-png crossings clean datasheet datasheet-plots plot-tools
 
 all: test
 
@@ -12,7 +12,7 @@ all: test
 sim: plot-tools
 	$(SIGNOFF) sim signoff/nicop.toml reg --corner $(CORNER) --samples 0
 	@mkdir -p build/sim
-	gnuplot -c sweeps/datasheet/startup.gp build/signoff/nicop/spec/reg/$(CORNER)/reg.dat \
+	gnuplot -c sweeps/datasheet/startup.gp build/signoff/nicop.sim.reg/spec/reg/$(CORNER)/reg.dat \
 	  build/sim/startup_$(CORNER).png "reg at $(CORNER), 5 uA and 20 pF, core extracted (make sim)"
 	@echo "start-up plot: build/sim/startup_$(CORNER).png"
 
@@ -95,22 +95,26 @@ datasheet: layout plot-tools
 	$(MAKE) --no-print-directory $(DATASHEET)/copy
 	$(MAKE) --no-print-directory -j3 $(DATASHEET_RUNS:%=$(DATASHEET)/%.txt)
 	cat $(DATASHEET_RUNS:%=$(DATASHEET)/%.txt) > $(DATASHEET)/figures.txt
+	$(MAKE) --no-print-directory datasheet-plots
+	@cat $(DATASHEET)/figures.txt
+
+# the plots of the last make datasheet, again
+datasheet-plots: plot-tools
 	gnuplot -c sweeps/datasheet/startup.gp $(DATASHEET)/reg_tt/spec/reg/tt_iload_5u/reg.dat \
 	  doc/datasheet_startup.png "Start-up at tt, 5 uA and 20 pF, core extracted (reg)"
 	gnuplot -c sweeps/datasheet/regulation.gp $(DATASHEET)/reg_tt/spec/reg/tt_iload_5u/reg.dat \
 	  doc/datasheet_regulation.png "Regulation at tt, 5 uA and 20 pF, core extracted (reg)"
 	gnuplot -c sweeps/datasheet/edge_current.gp \
-	  $(DATASHEET)/present_10e6/spec/chargecontrol/tt_rload_10e6/chargecontrol.dat \
-	  $(DATASHEET)/shorted_10e6/spec/chargecontrol/tt_rload_10e6/chargecontrol.dat \
+	  $(DATASHEET)/present_10e6/spec/chargecontrol/tt_rload_*/chargecontrol.dat \
+	  $(DATASHEET)/shorted_10e6/spec/chargecontrol/tt_rload_*/chargecontrol.dat \
 	  doc/datasheet_edge_current.png "Core supply current, tt, 10 MOhm, core extracted (chargecontrol)"
-	@cat $(DATASHEET)/figures.txt
 
 # the shorted version: a copy of the project with the patch applied and its own drawn core
 $(DATASHEET)/copy:
 	mkdir -p $@
 	git ls-files -co --exclude-standard | tar -cf - -T - | tar -xf - -C $@
 	cd $@ && patch -p1 < sweeps/datasheet/charge_control_shorted.patch
-	$(MAKE) --no-print-directory -C $@ layout
+	$(MAKE) --no-print-directory -C $@ layout > $@.layout.log 2>&1 || { tail -20 $@.layout.log; exit 1; }
 
 $(DATASHEET)/present_sch_%.txt:
 	$(RUN_TIMED) $(SIGNOFF) sim sweeps/datasheet.toml chargecontrol --corner tt --samples 0 \

@@ -1,0 +1,176 @@
+# NICOP datasheet (draft)
+
+NICOP makes a regulated 2.5 V supply from the 1.2 V core supply of IHP SG13G2, for the gates of a
+2.4 GHz T/R switch. A four-stage Dickson pump with hv PMOS charge-transfer switches runs from a
+20 MHz clock. Each plate driver draws from VDD through its own charge-control PMOS, which slows
+every plate edge and so keeps the supply's current spikes small beside the synthesizer. A
+comparator watches VOUT through a 3:1 divider and stops the pump clock when VOUT/3 reaches VREF
+(skip mode).
+
+Every figure below names its run and says whether it comes from the schematic or from the
+extracted core (the pump core with its clock buffers, capacitance only, with the dividers,
+comparator and test mux as schematic).
+
+## Normal operation
+
+With EN low the clock is stopped in the test mux, the plates are parked low, the comparator's
+bias is off and VOUT is discharged to ground. REG is 0.
+
+When EN is asserted, a ready counter in the clock buffer counts 16 clock cycles (0.8 us at
+20 MHz) before it lets the pump run. During the count RUN and REG are held low, so the
+comparator's bias can start without reaching the pump or the flag. The pump then runs until
+VOUT/3 reaches VREF (0.833 V, so VOUT about 2.5 V), the comparator trips, REG is asserted and the
+clock to the plates stops. The comparator's hysteresis lies below VREF, so the pump restarts
+when VOUT has drooped by about 25 to 30 mV. In regulation the pump runs in short bursts whose
+spacing follows the load, which is what keeps the supply current low at light load.
+
+![Start-up](datasheet_startup.png)
+
+*Start-up from EN at tt (1.2 V, 27 C) into 5 uA and 20 pF, core extracted
+(`signoff sim signoff/nicop.toml reg --corner tt --at iload=5u`, run RUNREG). The dashed lines
+are the 2.40 V and 2.60 V limits.*
+
+VOUT first reaches 2.40 V TSTART us after EN in that run, and REG first rises at TREG us. The
+bursts in regulation look like this:
+
+![Regulation](datasheet_regulation.png)
+
+*VOUT and REG in regulation at tt, 5 uA and 20 pF, core extracted (the same run). The load steps
+to 0 uA 3 us after the first REG rise.*
+
+REG is a status output for the self-test sequencer and for the system. It is only meaningful
+after the ready count and while EN is high.
+
+## Test mode and self-test
+
+With TM high the macro runs from the tester's clock TCLK in place of CLK, and the tap of a second
+3:1 divider (div_test, its own unit so that the tester's load never reaches the regulation loop)
+is switched onto ATEST through a transmission gate. ATEST then reads VOUT/3 into a tester load of
+1 GOhm and 20 pF. With TM low ATEST is high impedance. TM has a weak pull-down, so a floating TM
+means normal operation.
+
+The self-test sequencer (rtl/nicop_seq.sv, being written) checks that the pump starts in the
+expected time. It is clocked by the macro's selected clock, so TCLK in test mode. It counts clock
+cycles from the rise of EN to the first rise of REG, and raises PASS only if that count lies
+inside a window of 20 to 400 cycles (1 to 20 us at 20 MHz). Taking EN low clears it. Clocking the
+sequencer from the selected clock matters in test mode: a comparator stuck high would raise REG at
+the end of the ready count, and a count taken on a faster CLK while the tester runs TCLK slowly
+could land inside the window and pass a dead pump.
+
+## Ports
+
+| port | direction | level | function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V | core supply, VSS is the substrate |
+| EN | in | VDD | 1 runs the macro; 0 stops the clock, parks the plates low, turns the bias off, discharges VOUT and clears REG |
+| CLK | in | VDD | 20 MHz functional clock |
+| TCLK | in | VDD | tester clock, used when TM = 1 |
+| TM | in | VDD | test mode, weak pull-down: clock from TCLK, test tap to ATEST |
+| VREF | in | 0.833 V | reference; a gate with a weak pull-down, so a floating VREF stops the pump |
+| VOUT | out | 2.5 V | to the switch gates, up to 5 uA and 20 pF |
+| ATEST | out | up to 1.1 V | VOUT/3 in test mode, high impedance otherwise |
+| REG | out | VDD | 1 when VOUT/3 has reached VREF, held 0 during the ready count |
+
+## Charge control, shorted and present
+
+Each plate's final inverter draws from VDD through a charge-control PMOS whose gate is low while
+EN is high. Its on-resistance, about 0.85 of the driver's at every corner, and the 2 pF stage
+capacitor set the plate's edge (6 to 9 ns at tt), so the charge for every edge is drawn from
+the supply over several nanoseconds instead of in one spike. To see what it buys, we ran the pump
+core with its charge control present and shorted, at the three loads of the reference paper.
+
+**Conditions.** The pump core with its clock buffers, extracted, at tt (1.2 V, 27 C), clocked at
+20 MHz without a stop (CMP held low, EN high). VOUT carries the core's own 40 pF reservoir, 20 pF
+outside and the load resistor alone, with no dividers. VOUT starts by `.ic` a little below
+where it settles (3.82 V behind 80 kOhm). Each run simulates 4.5 us and every figure is read
+over the 40 whole clock periods from 2.5 to 4.5 us. The shorted version is
+sweeps/datasheet/charge_control_shorted.patch applied to a copy of the project: every plate PMOS
+takes its source straight from VDD in the schematic, and a Metal3 strap joins each
+charge-control node to VDD in the drawn core, which is then extracted again.
+
+The edge energy is the energy drawn from VDD over the window divided by its 80 clock edges. The
+slope is the mean VOUT over the second microsecond of the window less that over the first. With
+the output's time constant of about 4.4 us near these voltages, a slope of 3 mV/us leaves about
+13 mV to settle (design note on the datasheet's runs).
+
+| load | charge control | VOUT | slope | supply current | edge energy | peak supply current | node 4 peak |
+|---|---|---|---|---|---|---|---|
+| none | present | 3.804 V | +3.1 mV/us | 82.0 uA | 2.46 pJ | 0.711 mA | 4.16 V |
+| none | shorted | 3.805 V | +3.5 mV/us | 81.0 uA | 2.43 pJ | 1.711 mA | 4.14 V |
+| 40 MOhm | present | 3.793 V | +2.6 mV/us | 82.3 uA | 2.47 pJ | 0.711 mA | 4.16 V |
+| 40 MOhm | shorted | 3.795 V | +3.1 mV/us | 81.2 uA | 2.44 pJ | 1.711 mA | 4.14 V |
+| 10 MOhm | present | 3.764 V | +2.0 mV/us | 83.2 uA | 2.50 pJ | 0.711 mA | 4.15 V |
+| 10 MOhm | shorted | 3.768 V | +3.0 mV/us | 82.2 uA | 2.47 pJ | 1.711 mA | 4.13 V |
+
+*Extracted core at tt, `make datasheet` (signoff sim sweeps/datasheet.toml chargecontrol
+--at rload=..., in the project and in its patched copy).*
+
+SCHEMATICROWS
+
+The charge control leaves the output and the energy alone and cuts the peak supply current by a
+factor of 2.4. Neither result is a surprise once stated: at 20 MHz every plate settles within its
+half period whether or not the charge control is there, so the pump moves the same charge, and
+charging a capacitor through a resistor draws CV from the supply whatever the resistor is, so
+only the place where the energy is lost moves (into the charge-control PMOS in place of the plate
+PMOS). What the resistor does change is how fast the charge is drawn, and so the spike the
+synthesizer sees. The shorted version draws about 1 % less energy an edge, a difference we have not
+split up further.
+
+![Supply current at the clock edges](datasheet_edge_current.png)
+
+*Core supply current over two clock periods at tt into 10 MOhm, extracted, charge control present
+and shorted (the 10 MOhm pair of the table above).*
+
+Note that in these runs VOUT and node 4 are far above anything the regulated macro sees (node 4
+peaks at 3.13 V in regulation at tt), because the comparison runs the pump open loop, as the
+paper does. The hv devices are rated for 3.3 V, so these are simulation figures only.
+
+**The reference paper.** The paper "Diode Based Charge Pump Design using 0.35um Technology"
+introduces the charge-control PMOS on a six-stage diode Dickson pump (1 pF stages, 1 MHz clock of
+1.2 V amplitude, 1.2 V supply). Its simulated figures (section V, and section VI for the ratios)
+are:
+
+| load | output, without | output, with | power in the clock transition, without | with |
+|---|---|---|---|---|
+| none | 5.693 V | 5.537 V | 340.5 uW | 28.85 uW |
+| 10 MOhm | 3.729 V | 3.16 V | 471.5 uW | 54.02 uW |
+| 40 MOhm | 4.716 V | 4.611 V | 37.05 uW | 16.82 uW |
+
+The paper finds the output 2 to 15 % lower with the charge control, because each stage loses the
+PMOS's Vds, and a transition power 2.2 to 11.8 times lower. We see neither of the two: our charge
+control sits in the plate driver's supply, not in series with the pump capacitor, and our plates
+settle fully, so no stage loses voltage to it, and our edge energy does not change. The paper's
+transition power is read during the clock transition alone. Its nearest counterpart here is the
+peak supply current, and that is where we do see the gain (2.4 times lower).
+
+## Results
+
+The rows are those of the README's results table, and they are filled from the final CI run.
+
+| row | limit | tt | worst | where | status |
+|---|---|---|---|---|---|
+| out_min | at least 2.40 V | | | | |
+| out_max | at most 2.60 V | | | | |
+| out_min_mc | at least 2.40 V, 10 samples | | | | |
+| out_max_mc | at most 2.60 V, 10 samples | | | | |
+| startup | at most 20 us | | | | |
+| ipeak | at most 2.0 mA | | | | |
+| ripple | at most 120 mV | | | | |
+| idd | at most 200 uA, tt | | | | |
+| atest | within 1 % | | | | |
+| atest_mc | within 1 %, 10 samples | | | | |
+| idd_off (stretch) | at most 1 uA, ff_hot | | | | |
+| out_*_10u (stretch) | 2.40 to 2.60 V, 120 mV at 10 uA | | | | |
+| vnode_max | at most 3.3 V, fast corners | | | | |
+| cmp_offset | sigma at most 3 mV, 30 samples | | | | |
+| function_tt | 2.40 to 2.60 V, tt | | | | |
+| function | 2.40 to 2.60 V | | | | |
+| vopen (nicop_core) | at least 2.75 V | | | | |
+| model_startup, seq_*, flow_* | | | | | |
+
+## The drawn core
+
+![nicop_core](nicop_core.png)
+
+The pump core with its clock buffers is 251.5 x 228.7 um, drawn in Magic on the kit's device
+generators (layout/nicop_core.tcl).

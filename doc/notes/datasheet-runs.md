@@ -1,0 +1,54 @@
+# The datasheet's runs
+
+`make datasheet` runs the charge-control comparison and one reg run at tt, outside CI, and draws
+the datasheet's plots from them. Each run is timed (bash `time`, user CPU of signoff sim, so the
+extraction of the core is included, a few seconds of it). Three runs went at once, beside other
+work on the machine, so the times are upper figures.
+
+## The comparison deck
+
+sweeps/datasheet/chargecontrol.sp clocks nicop_core without a stop into a resistor alone, as the
+reference paper does, with 20 pF outside and the core's own 40 pF reservoir. It simulates 4.5 us
+and reads 40 whole clock periods from 2.5 us. The shorted version comes from
+sweeps/datasheet/charge_control_shorted.patch, applied to a copy of the project in
+build/datasheet/copy, whose drawn core is built again there. Its extraction matches the patched
+schematic in signoff's own netgen step ("Circuits match uniquely").
+
+**The first start was far too high.** The deck first started VOUT at 4.6 V, from the plan's
+open-circuit estimate. The pump then delivered nothing: node 4 peaked at 4.17 V, below VOUT, so
+the output diode never conducted, and at 10 MOhm VOUT just fell at 7.4 mV/us (the load alone on
+60 pF). A start at 3.62 V rose at 26 mV/us, and the present version at 10 MOhm settled near
+3.77 V. The deck now starts VOUT on a Thevenin estimate of 3.82 V behind 80 kOhm (3.79 V at
+10 MOhm), a little below where it settles, so the pump always drives it up.
+
+**How settled.** Two starts of the 10 MOhm run (present, extracted) read 3.661 V rising at
+25.8 mV/us and 3.764 V rising at 2.0 mV/us. A single exponential through both points settles at 3.773 V
+with a time constant of 4.4 us, so the residual slopes of 2 to 3.5 mV/us in the datasheet's table
+leave 9 to 15 mV to settle. This time constant is well below the 9 us of 150 kOhm on 60 pF: near
+the open-circuit voltage the pump's output resistance is about 80 kOhm at tt.
+
+## CPU
+
+| run | view | simulated | CPU (user) |
+|---|---|---|---|
+| chargecontrol, present, no load | extracted | 4.5 us | 262 s |
+| chargecontrol, present, 40 MOhm | extracted | 4.5 us | 260 s |
+| chargecontrol, present, 10 MOhm | extracted | 4.5 us | 223 s |
+| chargecontrol, shorted, no load | extracted | 4.5 us | 261 s |
+| chargecontrol, shorted, 40 MOhm | extracted | 4.5 us | 219 s |
+| chargecontrol, shorted, 10 MOhm | extracted | 4.5 us | 220 s |
+| chargecontrol, present, 10 MOhm | schematic | 4.5 us | SCHP |
+| chargecontrol, shorted, 10 MOhm | schematic | 4.5 us | SCHS |
+| reg at tt, 5 uA | extracted | to 12.5 us | REGCPU |
+
+The trials of the starting value (ten runs of the same deck, extracted) cost 240 to 318 s each.
+
+## The waveform file of the reg bench
+
+`make sim` and the datasheet's start-up and regulation plots read VOUT, REG, EN and the supply
+current from the reg bench itself, which writes them with `wrdata` after its measures. The cost
+was measured on one reg run at tt (5 uA, core extracted), run twice at the same time on the same
+machine: 642 s of user CPU without the file and 648 s with it (0.9 %, within the spread of two
+runs that share a machine), and a file of 5.7 MB (62,500 time points). In CI, with 20 reg runs,
+that is about 115 MB in build/ and no measurable time. The figures of both runs are the same to
+the last digit.
