@@ -88,6 +88,8 @@ DATASHEET := build/datasheet
 DATASHEET_LOADS := 1e15 40e6 10e6
 DATASHEET_RUNS := $(foreach load,$(DATASHEET_LOADS),present_$(load) shorted_$(load)) \
   present_sch_10e6 shorted_sch_10e6 reg_tt
+# the schematic core settles about 0.13 V below the extracted one, so its runs start lower
+SCHEMATIC_VOC := 3.68
 RUN_TIMED := bash -c 'TIMEFORMAT="cpu_s = %U user, %S sys"; time "$$@"' timed
 
 datasheet: layout plot-tools
@@ -118,12 +120,12 @@ $(DATASHEET)/copy:
 
 $(DATASHEET)/present_sch_%.txt:
 	$(RUN_TIMED) $(SIGNOFF) sim sweeps/datasheet.toml chargecontrol --corner tt --samples 0 \
-	  --schematic --at rload=$* --out $(DATASHEET)/present_sch_$* > $@.part 2>&1
+	  --schematic --at rload=$* --at voc=$(SCHEMATIC_VOC) --out $(DATASHEET)/present_sch_$* > $@.part 2>&1
 	mv $@.part $@
 
 $(DATASHEET)/shorted_sch_%.txt:
 	cd $(DATASHEET)/copy && $(RUN_TIMED) $(SIGNOFF) sim sweeps/datasheet.toml chargecontrol \
-	  --corner tt --samples 0 --schematic --at rload=$* --out $(CURDIR)/$(DATASHEET)/shorted_sch_$* \
+	  --corner tt --samples 0 --schematic --at rload=$* --at voc=$(SCHEMATIC_VOC) --out $(CURDIR)/$(DATASHEET)/shorted_sch_$* \
 	  > $(CURDIR)/$@.part 2>&1
 	mv $@.part $@
 

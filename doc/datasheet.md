@@ -27,11 +27,14 @@ spacing follows the load, which is what keeps the supply current low at light lo
 ![Start-up](datasheet_startup.png)
 
 *Start-up from EN at tt (1.2 V, 27 C) into 5 uA and 20 pF, core extracted
-(`signoff sim signoff/nicop.toml reg --corner tt --at iload=5u`, run RUNREG). The dashed lines
-are the 2.40 V and 2.60 V limits.*
+(`signoff sim signoff/nicop.toml reg --corner tt --at iload=5u`, the reg run of
+`make datasheet`). The dashed lines are the 2.40 V and 2.60 V limits.*
 
-VOUT first reaches 2.40 V TSTART us after EN in that run, and REG first rises at TREG us. The
-bursts in regulation look like this:
+In that run the pump waits out the ready count, VOUT first reaches 2.40 V 6.36 us after EN, and
+REG first rises 6.76 us after EN, which is 135 cycles of the 20 MHz clock. In regulation VOUT
+stays between 2.449 and 2.532 V at 5 uA, with a ripple of 78.2 mV, a mean supply current of
+75.9 uA and a peak of 1.005 mA, over three whole burst periods from the first REG rise. The bursts
+look like this:
 
 ![Regulation](datasheet_regulation.png)
 
@@ -74,8 +77,8 @@ could land inside the window and pass a dead pump.
 ## Charge control, shorted and present
 
 Each plate's final inverter draws from VDD through a charge-control PMOS whose gate is low while
-EN is high. Its on-resistance, about 0.85 of the driver's at every corner, and the 2 pF stage
-capacitor set the plate's edge (6 to 9 ns at tt), so the charge for every edge is drawn from
+EN is high. Its on-resistance, about 0.85 of the plate driver's at every corner, and the 2 pF
+stage capacitor set the plate's edge (6 to 9 ns at tt), so the charge for every edge is drawn from
 the supply over several nanoseconds instead of in one spike. To see what it buys, we ran the pump
 core with its charge control present and shorted, at the three loads of the reference paper.
 
@@ -105,32 +108,55 @@ the output's time constant of about 4.4 us near these voltages, a slope of 3 mV/
 *Extracted core at tt, `make datasheet` (signoff sim sweeps/datasheet.toml chargecontrol
 --at rload=..., in the project and in its patched copy).*
 
-SCHEMATICROWS
-
 The charge control leaves the output and the energy alone and cuts the peak supply current by a
-factor of 2.4. Neither result is a surprise once stated: at 20 MHz every plate settles within its
-half period whether or not the charge control is there, so the pump moves the same charge, and
-charging a capacitor through a resistor draws CV from the supply whatever the resistor is, so
-only the place where the energy is lost moves (into the charge-control PMOS in place of the plate
-PMOS). What the resistor does change is how fast the charge is drawn, and so the spike the
-synthesizer sees. The shorted version draws about 1 % less energy an edge, a difference we have not
-split up further.
+factor of 2.4. At 20 MHz every plate settles within its half period whether or not the charge
+control is there, so the pump moves the same charge. Charging a capacitor through a resistor
+draws the same charge, and so the same energy, from the supply whatever the resistor is. Only
+the place where the energy is lost moves, into the charge-control PMOS in place of the plate
+PMOS. What the resistor does change is how fast the charge is drawn, and so the spike that the
+synthesizer sees. The shorted version draws about 1 % less energy an edge, a difference we have
+not split up further.
+
+On the schematic the same pair at 10 MOhm gives:
+
+| load | charge control | VOUT | slope | supply current | edge energy | peak supply current | node 4 peak |
+|---|---|---|---|---|---|---|---|
+| 10 MOhm | present | 3.627 V | +1.9 mV/us | 74.1 uA | 2.22 pJ | 0.545 mA | 4.03 V |
+| 10 MOhm | shorted | 3.632 V | +3.4 mV/us | 72.4 uA | 2.17 pJ | 1.926 mA | 4.00 V |
+
+*Schematic at tt, `make datasheet` (the same bench with `--schematic`, VOUT started from
+3.68 V behind 80 kOhm).*
+
+The schematic core settles about 0.13 V lower than the extracted one and draws 10 % less energy
+an edge, and there the charge control cuts the peak by a factor of 3.5. Its runs start lower,
+since a start above where the pump settles only falls at the load's own rate. Why the extracted
+core gives the higher output has not been traced.
 
 ![Supply current at the clock edges](datasheet_edge_current.png)
 
 *Core supply current over two clock periods at tt into 10 MOhm, extracted, charge control present
 and shorted (the 10 MOhm pair of the table above).*
 
+The plot also shows where each peak lies. With the charge control shorted, the highest peaks are
+the two rising plate edges of each period (1.39 and 1.61 mA on the plot's 0.1 ns grid, 1.71 mA
+from the simulator's own points). With it present, the rising plate edges stay at 0.48 and
+0.54 mA, and the highest peak of the table, 0.69 to 0.71 mA, is a narrow spike at the falling
+clock edge, where one phase's plates fall and no plate rises. The charge control does not reach
+that spike, and the shorted version shows it too, at 0.49 mA. What draws it has not been split
+up in these runs. The edge readings come from the plotted waveforms with the 40 periods folded onto
+one (a scratch reading, not a script of the project).
+
 Note that in these runs VOUT and node 4 are far above anything the regulated macro sees (node 4
-peaks at 3.13 V in regulation at tt), because the comparison runs the pump open loop, as the
-paper does. The hv devices are rated for 3.3 V, so these are simulation figures only.
+peaks at 3.16 V in the reg run at tt), because the comparison runs the pump open loop, as the
+paper does. Node 4 is then above the specification's 3.3 V node limit, so these are simulation
+figures only.
 
 **The reference paper.** The paper "Diode Based Charge Pump Design using 0.35um Technology"
 introduces the charge-control PMOS on a six-stage diode Dickson pump (1 pF stages, 1 MHz clock of
 1.2 V amplitude, 1.2 V supply). Its simulated figures (section V, and section VI for the ratios)
 are:
 
-| load | output, without | output, with | power in the clock transition, without | with |
+| load | output, without | output, with | transition power, without | transition power, with |
 |---|---|---|---|---|
 | none | 5.693 V | 5.537 V | 340.5 uW | 28.85 uW |
 | 10 MOhm | 3.729 V | 3.16 V | 471.5 uW | 54.02 uW |

@@ -21,6 +21,12 @@ the output diode never conducted, and at 10 MOhm VOUT just fell at 7.4 mV/us (th
 3.77 V. The deck now starts VOUT on a Thevenin estimate of 3.82 V behind 80 kOhm (3.79 V at
 10 MOhm), a little below where it settles, so the pump always drives it up.
 
+**The schematic settles lower.** Started like the extracted runs, the schematic pair at 10 MOhm
+fell at 6 mV/us, the load's own rate (0.37 uA on 60 pF): the schematic core settles about 0.13 V
+below the extracted one, and a start above that point settles only through the load. Its runs
+now start from 3.68 V behind 80 kOhm (SCHEMATIC_VOC in the Makefile) and rise at 1.9 and
+3.4 mV/us.
+
 **How settled.** Two starts of the 10 MOhm run (present, extracted) read 3.661 V rising at
 25.8 mV/us and 3.764 V rising at 2.0 mV/us. A single exponential through both points settles at 3.773 V
 with a time constant of 4.4 us, so the residual slopes of 2 to 3.5 mV/us in the datasheet's table
@@ -37,11 +43,13 @@ the open-circuit voltage the pump's output resistance is about 80 kOhm at tt.
 | chargecontrol, shorted, no load | extracted | 4.5 us | 261 s |
 | chargecontrol, shorted, 40 MOhm | extracted | 4.5 us | 219 s |
 | chargecontrol, shorted, 10 MOhm | extracted | 4.5 us | 220 s |
-| chargecontrol, present, 10 MOhm | schematic | 4.5 us | SCHP |
-| chargecontrol, shorted, 10 MOhm | schematic | 4.5 us | SCHS |
-| reg at tt, 5 uA | extracted | to 12.5 us | REGCPU |
+| chargecontrol, present, 10 MOhm | schematic | 4.5 us | 179 s |
+| chargecontrol, shorted, 10 MOhm | schematic | 4.5 us | 183 s |
+| reg at tt, 5 uA | extracted | 12.5 us (to 2.5 us after the load step) | 525 s |
 
-The trials of the starting value (ten runs of the same deck, extracted) cost 240 to 318 s each.
+The whole of `make datasheet` is these nine runs, about 2,330 s of CPU, and took about
+30 minutes of wall time three at a time. The trials of the starting value (ten runs of the same
+deck, extracted, and two on the schematic) cost 153 to 318 s each.
 
 ## The waveform file of the reg bench
 
