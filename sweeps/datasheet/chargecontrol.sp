@@ -1,9 +1,9 @@
 * NICOP datasheet: pump core, always clocked, into a resistive load
 *
 * nicop_core with CMP held low and EN high, so the pump never stops. VOUT carries the 40 pF
-* reservoir inside the core, 20 pF outside and {rload} alone (no dividers), as in the charge-control
-* comparison of the reference paper. VOUT starts at the expected output, so the 60 pF need not settle
-* through the pump's output resistance (about 9 us) within the run.
+* reservoir inside the core, 20 pF outside and {rload} alone (no dividers), the loads of section V
+* of "Diode Based Charge Pump Design using 0.35um Technology". VOUT starts a little below where it
+* settles, so the 60 pF need not charge through the pump's output resistance within the run.
 * Figures, over the window of 40 whole clock periods from 2.5 us to 4.5 us:
 *   vout_avg          mean VOUT
 *   vout_slope_mv_us  mean VOUT over the second half of the window less over the first half, per us
@@ -16,7 +16,8 @@
 .include ../../spice/nicop.spice
 
 .param rload=1e15
-* expected output, a Thevenin source of the present version at tt (first runs of this deck)
+* start: a Thevenin estimate of the extracted core at tt, from trial runs of this deck (design
+* note on the datasheet's runs); the schematic settles lower and is run with voc=3.68
 .param voc=3.82
 .param rout=80k
 .param vstart={voc*rload/(rload + rout)}
