@@ -21,8 +21,8 @@ When EN is asserted, a ready counter in the clock buffer counts 16 clock cycles 
 comparator's bias can start without reaching the pump or the flag. The pump then runs until
 VOUT/3 reaches VREF (0.833 V, so VOUT about 2.5 V), the comparator trips, REG is asserted and the
 clock to the plates stops. The comparator's hysteresis lies below VREF, so the pump restarts
-when VOUT has drooped by about 25 to 30 mV. In regulation the pump runs in short bursts whose
-spacing follows the load, which is what keeps the supply current low at light load.
+only once VOUT has drooped below the stop point. In regulation the pump runs in short bursts
+whose spacing follows the load, which keeps the supply current low at light load.
 
 ![Start-up](datasheet_startup.png)
 
@@ -31,10 +31,11 @@ spacing follows the load, which is what keeps the supply current low at light lo
 `make datasheet`). The dashed lines are the 2.40 V and 2.60 V limits.*
 
 In that run the pump waits out the ready count, VOUT first reaches 2.40 V 6.36 us after EN, and
-REG first rises 6.76 us after EN, which is 135 cycles of the 20 MHz clock. In regulation VOUT
-stays between 2.449 and 2.532 V at 5 uA, with a ripple of 78.2 mV, a mean supply current of
-75.9 uA and a peak of 1.005 mA, over three whole burst periods from the first REG rise. The bursts
-look like this:
+REG first rises 6.76 us after EN, which is 135 cycles of the 20 MHz clock. After start-up VOUT
+stays between 2.449 and 2.532 V. Over the three whole burst periods from the first REG rise at
+5 uA the ripple is 78.2 mV, the mean supply current 75.9 uA and the peak 1.005 mA. Each
+burst stops near 2.52 V, a few plate steps past the comparator's threshold, and the next starts
+near 2.45 V:
 
 ![Regulation](datasheet_regulation.png)
 
