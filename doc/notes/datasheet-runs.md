@@ -60,3 +60,6 @@ machine: 642 s of user CPU without the file and 648 s with it (0.9 %, within the
 runs that share a machine), and a file of 5.7 MB (62,500 time points). In CI, with 20 reg runs,
 that is about 115 MB in build/ and no measurable time. The figures of both runs are the same to
 the last digit.
+
+`make sim` at tt (both reg runs, 5 and 10 uA, at once, then the plot) took 1,180 s of CPU and
+633 s of wall time, and drew build/sim/startup_tt.png from the 5 uA run.
