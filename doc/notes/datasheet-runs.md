@@ -14,8 +14,8 @@ sweeps/datasheet/charge_control_shorted.patch, applied to a copy of the project 
 build/datasheet/copy, whose drawn core is built again there. Its extraction matches the patched
 schematic in signoff's own netgen step ("Circuits match uniquely").
 
-**The first start was far too high.** The deck first started VOUT at 4.6 V, from the plan's
-open-circuit estimate. The pump then delivered nothing: node 4 peaked at 4.17 V, below VOUT, so
+**The first start was far too high.** The deck first started VOUT at 4.6 V, a hand estimate
+of the open-circuit voltage. The pump then delivered nothing: node 4 peaked at 4.17 V, below VOUT, so
 the output diode never conducted, and at 10 MOhm VOUT just fell at 7.4 mV/us (the load alone on
 60 pF). A start at 3.62 V rose at 26 mV/us, and the present version at 10 MOhm settled near
 3.77 V. The deck now starts VOUT on a Thevenin estimate of 3.82 V behind 80 kOhm (3.79 V at
@@ -28,10 +28,11 @@ now start from 3.68 V behind 80 kOhm (SCHEMATIC_VOC in the Makefile) and rise at
 3.4 mV/us.
 
 **How settled.** Two starts of the 10 MOhm run (present, extracted) read 3.661 V rising at
-25.8 mV/us and 3.764 V rising at 2.0 mV/us. A single exponential through both points settles at 3.773 V
-with a time constant of 4.4 us, so the residual slopes of 2 to 3.5 mV/us in the datasheet's table
-leave 9 to 15 mV to settle. This time constant is well below the 9 us of 150 kOhm on 60 pF: near
-the open-circuit voltage the pump's output resistance is about 80 kOhm at tt.
+25.8 mV/us and 3.764 V rising at 2.0 mV/us. A single exponential through both points settles
+at 3.773 V with a time constant of 4.4 us, so the residual slopes of 2 to 3.5 mV/us in the
+datasheet's table leave 9 to 15 mV to settle. That time constant is well below the 9 us of
+150 kOhm on 60 pF, since near the open-circuit voltage the pump's output resistance is only about
+75 kOhm at tt (4.4 us on 60 pF).
 
 ## CPU
 
