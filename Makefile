@@ -27,9 +27,10 @@ test:
 	done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
-# the own measures: ATEST's settled-ratio extrapolation and the layout-rules script
+# the own measures: ATEST's settled-ratio extrapolation, the model bench's figures and the layout-rules script
 unit:
 	tclsh tests/atest_settled.tcl
+	tclsh tests/model/measure.tcl
 	$(PYTHON_EXE) tests/rules/run.py
 
 signoff:

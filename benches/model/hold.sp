@@ -1,0 +1,53 @@
+* NICOP model bench: pump core clocked with VOUT held at {vhold}
+
+* supplies and drivers rise from 0 in 20 ns, as in the core bench
+vvdd vdd 0 pwl(0 0 20n {vdd})
+vdrv vdrv 0 pwl(0 0 20n {vdd})
+
+* clock: 20 MHz, 0.5 ns edges, 1 kOhm source into a kit buffer
+vclk clks 0 pulse(0 {vdd} 10n 0.5n 0.5n 24.5n 50n)
+rclk clks clkr 1k
+xbclk CK clkr vdrv 0 sg13g2_buf_2
+
+* enable at 22 ns, comparator output held low, so the pump runs from the 16th edge (0.81 us)
+* and its nodes settle within ten periods
+ven ens 0 pwl(0 0 21n 0 22n {vdd})
+ren ens enr 1k
+xben EN enr vdrv 0 sg13g2_buf_1
+xbcmp CMP 0 vdrv 0 sg13g2_buf_1
+
+xcore CK CMP EN REG VOUT n1 n2 n3 n4 vdd 0 nicop_core
+xwells n1 n2 n3 n4 VOUT vdd 0 nicop_wells
+
+* both dividers behind their own sense source, taps loaded as in the macro
+vdiv VOUT top 0
+xdivreg top TAP 0 nicop_div
+xdivtest top TAPT 0 nicop_div
+xwtap TAP 0 cparasitic c=10f
+xwtapt TAPT 0 cparasitic c=30f
+xwvout VOUT 0 cparasitic c=150f
+
+* VOUT held; the pump's own current is what the source takes plus what the dividers draw
+vhold VOUT 0 {vhold}
+
+* pump nodes with every plate low, on a line from VDD to VOUT less one plate swing, never below
+* VDD less a threshold, where the start-up diodes hold them
+.ic v(n1)={max(vdd+0.25*(vhold-2*vdd), vdd-0.5)} v(n2)={max(vdd+0.5*(vhold-2*vdd), vdd-0.5)}
+.ic v(n3)={max(vdd+0.75*(vhold-2*vdd), vdd-0.5)} v(n4)={max(vhold-vdd, vdd-0.5)}
+
+.save i(vhold) i(vdiv)
+* 100 aF on every node, as in the core bench
+.option cshunt=1e-16
+.tran 1n 1.82u 0 2n
+
+.control
+set num_threads=1
+run
+let ipump = i(vhold) + i(vdiv)
+let idiv = i(vdiv)
+
+* ten whole periods from 1.31 us, ten after the pump starts, in two halves for the settling check
+meas tran ipump_a avg ipump from=1.31u to=1.56u
+meas tran ipump_b avg ipump from=1.56u to=1.81u
+meas tran idiv_avg avg idiv from=1.31u to=1.81u
+.endc
