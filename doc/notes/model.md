@@ -1,0 +1,94 @@
+# Real-number model and its bench
+
+model/nicop.sv is the macro's real-number view for chip simulations in Icarus (`iverilog -g2012`).
+The pump is its Thevenin equivalent, Voc = Vin + N Vclk C/(C+Cp) - Vt behind Rout = N/(f C), and
+the rest follows the transistor circuit: the 16-cycle ready count from EN, the RUN flop that samples
+the comparator on the falling clock edge, and a comparator on VOUT/3 with its hysteresis and
+delay. Every rise of phase 2 (F4 rising, which pushes node 4's charge into VOUT) moves VOUT by
+(Voc - VOUT)(1 - exp(-1/(f Rout C))), where C is the macro's own capacitance plus the load's and
+f is 20 MHz, the clock at which Rout was taken. A slower tester clock therefore delivers the same
+charge a cycle, as the pump does, and not the same current. Between cycles the two dividers, the
+load current and, with EN low, the discharge switch drain VOUT.
+
+## Parameters
+
+| parameter | default | meaning |
+|---|---|---|
+| VOC | 3.2 V | open-circuit voltage of the pump alone (dividers excluded) |
+| ROUT | 150 kOhm | output resistance of the pump at FCLK |
+| COUT | 57 pF | capacitance on VOUT inside the macro |
+| CLOAD | 20 pF | the load's capacitance |
+| READY | 16 | ready count, CK cycles after EN |
+| FCLK | 20 MHz | clock at which ROUT holds |
+| RDIVIDER | 640 kOhm | both 3:1 dividers in parallel |
+| HYSTERESIS | 9 mV | release below VREF at the tap |
+| DELAY | 30 ns | comparator delay |
+| RDISCHARGE | 7.3 kOhm | discharge switch with EN low |
+| VDDMIN | 0.9 V | lowest supply at which the logic runs |
+| TSTEP | 5 ns | time step of the drain between clock edges |
+
+RDISCHARGE is a resistor that takes VOUT from 2.5 V to 0.1 V in 1.8 us with 57 pF and 20 pF, the
+transistor figure of the 4/0.45 um hv NMOS at ss_hot. HYSTERESIS and DELAY are the comparator's
+design figures. VREF at 0 V makes the comparator stuck high, as on the transistors.
+
+## How Voc, Rout and C are taken
+
+The bench `model` (benches/model/model.tcl) runs four ngspice decks at each corner on the netlist
+that signoff gives (nicop_core extracted, the other cells schematic), three at a time:
+
+| run | what it does | figures |
+|---|---|---|
+| hold_low, hold_high | the core clocked with CMP low and VOUT held by a source at 1.2 V and at 2.4 V, with both dividers behind a sense source | mean pump current over ten whole periods from 1.31 us (the pump starts at 0.81 us), in two halves, and the dividers' current |
+| charge | the core enabled but not clocked, VOUT held at 1.2 V, ramped to 2.4 V in 0.2 us and held | the charge the ramp takes, less the held current's share |
+| startup | the whole macro with the regulation bench's stimulus (EN at 0.2 us, 20 pF, 5 uA fading below 0.1 V), stopped as soon as VOUT passes 2.40 V | EN at VDD/2 to VOUT at 2.40 V |
+
+The two hold voltages are the middle and the top of the start-up range (0 to 2.4 V). The current
+is read only after the nodes settle, and the two halves of the window must agree within 2 %. Voc
+and Rout are the straight line through the two points, and RDIVIDER is 2.4 V over the dividers'
+current. We hold VOUT rather than load it with two currents because a held VOUT needs no settling
+of the 60 pF output, so each hold run is 1.82 us. Nothing is taken from the start-up run that the
+model is judged against. The bench then runs the model in Icarus (benches/model/startup_tb.sv)
+with the same clock and enable, and prints the error of its start-up time against the transistors'.
+
+The pump's current is far from linear over its whole range. At tt it falls from 36.8 uA at 1.2 V to
+27.5 uA at 2.4 V, but at 3.15 V (vopen at 5 uA plus the dividers) only about 8 uA is left. The line
+through the start-up range therefore extrapolates to a Voc of about 6 V, well above what the pump
+reaches. The model's VOC is that line's, which is right for start-up and for regulation near 2.5 V,
+and too high for an unregulated output. The model is never used for vopen.
+
+## Figures
+
+`signoff sim signoff/nicop.toml model --corner CORNER --samples 0`, nicop_core extracted, the
+dividers, comparator and test mux schematic. CPU is each ngspice run's user time.
+
+| corner | Voc | Rout | C | RDIVIDER | start-up, transistors | start-up, model | error |
+|---|---|---|---|---|---|---|---|
+| tt | 5.963 V | 129.6 kOhm | 41.09 pF | 637.7 kOhm | 6.358 us | 5.885 us | -7.4 % |
+
+| corner | hold_low | hold_high | charge | startup | whole bench |
+|---|---|---|---|---|---|
+| tt | 74 s | 77 s | 10 s | 378 s | 539 s |
+
+The start-up run is most of the cost: the whole macro at about 60 CPU s a simulated microsecond,
+while it pumps. A maximum step of 2 ns in place of the regulation bench's 0.5 ns saved nothing
+(392 s against 378 s at tt in a scratch run, start-up 6.349 us against 6.358 us), since the clock
+edges set the time points, so the deck keeps the regulation bench's settings.
+
+The model is fast at every corner run because the pump delivers less than the line's current in
+its first cycles, while its own nodes charge from VDD less a threshold.
+
+## Circuit fault on the model's figures
+
+tests/faults/stage2_cap_quarter.patch draws stage 2's capacitor at a quarter of its area (18.25 um
+square), in spice/nicop_pump.spice and in layout/nicop_core.tcl alike. On a scratch copy with the
+patch, LVS still matches (and fails with the layout patched alone) and DRC is clean.
+
+| run, extracted core, patch applied | clean | with the fault |
+|---|---|---|
+| core bench at tt, vopen | 3.154 V | 2.446 V |
+| core bench at ff_hot, vopen | 3.53 V | 2.648 V |
+| model bench's hold runs at tt, Voc | 5.963 V | 3.729 V |
+| the same, Rout | 129.6 kOhm | 163.2 kOhm |
+
+The fault is the [[fault]] stage2_cap_quarter of signoff/nicop_core.toml, on the row vopen, which
+already misses at ss_cold without it. The two core runs took 481 s (tt) and 487 s (ff_hot).
