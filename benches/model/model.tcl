@@ -1,12 +1,7 @@
 # NICOP model bench: Voc, Rout and C of the pump from core runs, start-up of the model against the macro's
+# Runs under signoff as a command bench, from the project's root, writing in $SIGNOFF_DIR.
 
-# Runs under signoff (command bench), from the project's root, in $SIGNOFF_DIR:
-#   hold_low, hold_high  the core clocked with VOUT held at 1.2 V and 2.4 V: the pump's mean current
-#   charge               the core stopped, VOUT ramped between the two: the capacitance on VOUT
-#   startup              the whole macro from enable to VOUT at 2.40 V, as the regulation bench
-# and then the model in Icarus with the fitted figures and the same stimulus.
-
-set root [pwd]
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root benches model measure.tcl]
 
 proc fail {message} {

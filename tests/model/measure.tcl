@@ -75,5 +75,15 @@ foreach line [split [read $channel] \n] {
 }
 close $channel
 
+# the bench itself, outside signoff: no corner, no netlist, so it must stop
+set saved [array get env SIGNOFF_*]
+foreach {key value} $saved {
+    unset env($key)
+}
+set status [catch {exec tclsh [file join $root benches model model.tcl] 2>@1} output options]
+set code [expr {$status ? [lindex [dict get $options -errorcode] end] : 0}]
+check bench_outside_signoff [expr {$code == 2}] "exit $code: $output"
+array set env $saved
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
