@@ -59,17 +59,21 @@ proc icarus_start {text} {
     return $start
 }
 
-# Voc and Rout of a source whose current falls linearly with its voltage, from two points
-proc thevenin {vfirst ifirst vsecond isecond} {
+# Voc and Rout of the line through two (voltage, current) points of the pump. Where the current does
+# not fall as the voltage rises (ff_hot), the pump is current-limited over the range: the slope is
+# then floored at 1 / rmax, a current source of the points' mean current.
+proc thevenin {vfirst ifirst vsecond isecond {rmax 10.0e6}} {
     if {abs($vsecond - $vfirst) < 0.1} {
         error "the hold voltages $vfirst V and $vsecond V are too close for a fit"
     }
-    set conductance [expr {($ifirst - $isecond) / ($vsecond - $vfirst)}]
-    if {$conductance <= 0.0} {
-        error "the pump's current does not fall as VOUT rises ($ifirst A at $vfirst V, $isecond A at $vsecond V)"
+    set conductance [expr {max(($ifirst - $isecond) / ($vsecond - $vfirst), 1.0 / $rmax)}]
+    set vmiddle [expr {($vfirst + $vsecond) / 2.0}]
+    set imiddle [expr {($ifirst + $isecond) / 2.0}]
+    if {$imiddle <= 0.0} {
+        error "the pump delivers no current between $vfirst V and $vsecond V ($ifirst A, $isecond A)"
     }
     set rout [expr {1.0 / $conductance}]
-    set voc [expr {$vfirst + $ifirst * $rout}]
+    set voc [expr {$vmiddle + $imiddle * $rout}]
     return [list $voc $rout]
 }
 
