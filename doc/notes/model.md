@@ -45,7 +45,14 @@ that signoff gives (nicop_core extracted, the other cells schematic), three at a
 The two hold voltages are the middle and the top of the start-up range (0 to 2.4 V). The current
 is read only after the nodes settle, and the two halves of the window must agree within 2 %. Voc
 and Rout are the straight line through the two points, and RDIVIDER is 2.4 V over the dividers'
-current. We hold VOUT rather than load it with two currents because a held VOUT needs no settling
+current. At ff_hot the pump's current rises with VOUT over the range (35.4 uA at 1.2 V, 38.6 uA at
+2.4 V): below about half of the range the node differences are too small for the switches' gate
+inverters, and the start-up diodes carry much of the charge. A line through those points has a
+negative Rout, which the first version of the bench refused (its ff_hot run stopped there). The
+slope is now floored at 1/(10 MOhm), so the pump becomes a current source of the two points' mean
+current (Voc 372 V behind 10 MOhm). The floor was added after that run, so note that we had seen
+the ff_hot transistor start-up by then. The negative-Rout line, tried once in Icarus, gave a
+start-up 10.1 % slow. The rule leaves every corner with a falling current untouched. We hold VOUT rather than load it with two currents because a held VOUT needs no settling
 of the 60 pF output, so each hold run is 1.82 us. Nothing is taken from the start-up run that the
 model is judged against. The bench then runs the model in Icarus (benches/model/startup_tb.sv)
 with the same clock and enable, and prints the error of its start-up time against the transistors'.
@@ -64,18 +71,28 @@ dividers, comparator and test mux schematic. CPU is each ngspice run's user time
 | corner | Voc | Rout | C | RDIVIDER | start-up, transistors | start-up, model | error |
 |---|---|---|---|---|---|---|---|
 | tt | 5.963 V | 129.6 kOhm | 41.09 pF | 637.7 kOhm | 6.358 us | 5.885 us | -7.4 % |
+| ss_cold | 4.328 V | 117.7 kOhm | 37.01 pF | 927.4 kOhm | 8.750 us | 8.385 us | -4.2 % |
+| ff_hot | 372 V (current source, 37.0 uA) | 10 MOhm (floor) | 45.17 pF | 398.6 kOhm | 5.891 us | 6.135 us | +4.1 % |
 
 | corner | hold_low | hold_high | charge | startup | whole bench |
 |---|---|---|---|---|---|
 | tt | 74 s | 77 s | 10 s | 378 s | 539 s |
+| ss_cold | 90 s | 94 s | 5 s | 529 s | 717 s |
+| ff_hot | 68 s | 67 s | 4 s | 303 s | 441 s |
 
 The start-up run is most of the cost: the whole macro at about 60 CPU s a simulated microsecond,
 while it pumps. A maximum step of 2 ns in place of the regulation bench's 0.5 ns saved nothing
 (392 s against 378 s at tt in a scratch run, start-up 6.349 us against 6.358 us), since the clock
 edges set the time points, so the deck keeps the regulation bench's settings.
 
-The model is fast at every corner run because the pump delivers less than the line's current in
-its first cycles, while its own nodes charge from VDD less a threshold.
+The model is fast at tt and ss_cold. At those corners the pump in its first cycles, while its own
+nodes charge from VDD less a threshold, delivers less than the line through the settled currents.
+At ff_hot the model is slow: the pump's current below 1.2 V is higher than the mean that the model
+takes. The error stays within the specification's 10 % at every corner run, with tt the closest
+to it.
+
+The bench exceeds the 600 CPU s a corner that we aimed at only at the slow corners, where the
+start-up is longest (ss_cold 717 s).
 
 ## Circuit fault on the model's figures
 
