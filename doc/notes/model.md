@@ -73,6 +73,7 @@ dividers, comparator and test mux schematic. CPU is each ngspice run's user time
 | tt | 5.963 V | 129.6 kOhm | 41.09 pF | 637.7 kOhm | 6.358 us | 5.885 us | -7.4 % |
 | ss_cold | 4.328 V | 117.7 kOhm | 37.01 pF | 927.4 kOhm | 8.750 us | 8.385 us | -4.2 % |
 | ss_hot | 5.104 V | 156.2 kOhm | 37.03 pF | 664.3 kOhm | 9.250 us | 9.085 us | -1.8 % |
+| ff_cold | 7.332 V | 129.7 kOhm | 45.14 pF | 556.5 kOhm | 5.043 us | 4.735 us | -6.1 % |
 | ff_hot | 372 V (current source, 37.0 uA) | 10 MOhm (floor) | 45.17 pF | 398.6 kOhm | 5.891 us | 6.135 us | +4.1 % |
 
 | corner | hold_low | hold_high | charge | startup | whole bench |
@@ -80,6 +81,7 @@ dividers, comparator and test mux schematic. CPU is each ngspice run's user time
 | tt | 74 s | 77 s | 10 s | 378 s | 539 s |
 | ss_cold | 90 s | 94 s | 5 s | 529 s | 717 s |
 | ss_hot | 69 s | 73 s | 4 s | 435 s | 582 s |
+| ff_cold | 68 s | 69 s | 4 s | 286 s | 426 s |
 | ff_hot | 68 s | 67 s | 4 s | 303 s | 441 s |
 
 The start-up run is most of the cost: the whole macro at about 60 CPU s a simulated microsecond,
@@ -87,11 +89,11 @@ while it pumps. A maximum step of 2 ns in place of the regulation bench's 0.5 ns
 (392 s against 378 s at tt in a scratch run, start-up 6.349 us against 6.358 us), since the clock
 edges set the time points, so the deck keeps the regulation bench's settings.
 
-The model is fast at tt, ss_cold and ss_hot. At those corners the pump in its first cycles, while its own
+The model is fast at tt, ss_cold, ss_hot and ff_cold. At those corners the pump in its first cycles, while its own
 nodes charge from VDD less a threshold, delivers less than the line through the settled currents.
 At ff_hot the model is slow: the pump's current below 1.2 V is higher than the mean that the model
-takes. The error stays within the specification's 10 % at every corner run, with tt the closest
-to it.
+takes. The error stays within the specification's 10 % at all five corners, with tt (-7.4 %) the
+closest to it, and the five runs of the bench took 2,705 CPU s in all.
 
 The bench exceeds the 600 CPU s a corner that we aimed at only at the slow corners, where the
 start-up is longest (ss_cold 717 s).
