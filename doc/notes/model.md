@@ -52,13 +52,17 @@ negative Rout, which the first version of the bench refused (its ff_hot run stop
 slope is now floored at 1/(10 MOhm), so the pump becomes a current source of the two points' mean
 current (Voc 372 V behind 10 MOhm). The floor was added after that run, so note that we had seen
 the ff_hot transistor start-up by then. The negative-Rout line, tried once in Icarus, gave a
-start-up 10.1 % slow. The rule leaves every corner with a falling current untouched. We hold VOUT rather than load it with two currents because a held VOUT needs no settling
+start-up 10.1 % slow. The rule leaves every corner with a falling current untouched (the tt and ss_cold runs came
+before it and give the same figures under it).
+
+We hold VOUT rather than load it with two currents because a held VOUT needs no settling
 of the 60 pF output, so each hold run is 1.82 us. Nothing is taken from the start-up run that the
 model is judged against. The bench then runs the model in Icarus (benches/model/startup_tb.sv)
 with the same clock and enable, and prints the error of its start-up time against the transistors'.
 
 The pump's current is far from linear over its whole range. At tt it falls from 36.8 uA at 1.2 V to
-27.5 uA at 2.4 V, but at 3.15 V (vopen at 5 uA plus the dividers) only about 8 uA is left. The line
+27.5 uA at 2.4 V, but at 3.15 V it can only be about 10 uA, since the core bench reads vopen
+there with 5 uA of load and about 5 uA in the dividers. The line
 through the start-up range therefore extrapolates to a Voc of about 6 V, well above what the pump
 reaches. The model's VOC is that line's, which is right for start-up and for regulation near 2.5 V,
 and too high for an unregulated output. The model is never used for vopen.
