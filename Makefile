@@ -31,9 +31,11 @@ test:
 	done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
-# the own measures: ATEST's settled-ratio extrapolation, the layout-rules script and the flow's report reading
+# the own measures: ATEST's settled-ratio extrapolation, the model bench's figures, the layout-rules
+# script and the flow's report reading
 unit:
 	tclsh tests/atest_settled.tcl
+	tclsh tests/model/measure.tcl
 	$(PYTHON_EXE) tests/rules/run.py
 	tclsh tests/flow_reports.tcl
 
