@@ -9,14 +9,15 @@
 
 `timescale 1ns/1ps
 
+// The defaults of VOC, ROUT, COUT and RDIVIDER are the model bench's figures at tt (core extracted).
 module nicop #(
-  parameter real    VOC        = 3.2,      // open-circuit voltage of the pump at the corner, V
-  parameter real    ROUT       = 150.0e3,  // output resistance of the pump, Ohm
-  parameter real    COUT       = 57.0e-12, // capacitance on VOUT inside the macro, F
+  parameter real    VOC        = 5.963,    // open-circuit voltage of the pump at the corner, V
+  parameter real    ROUT       = 129.6e3,  // output resistance of the pump, Ohm
+  parameter real    COUT       = 41.09e-12,// capacitance on VOUT inside the macro, F
   parameter real    CLOAD      = 20.0e-12, // capacitance of the load on VOUT, F
   parameter integer READY      = 16,       // ready count, CK cycles after EN
   parameter real    FCLK       = 20.0e6,   // clock frequency at which ROUT holds, Hz
-  parameter real    RDIVIDER   = 640.0e3,  // both 3:1 dividers in parallel, Ohm
+  parameter real    RDIVIDER   = 637.7e3,  // both 3:1 dividers in parallel, Ohm
   parameter real    HYSTERESIS = 9.0e-3,   // release below VREF at the divider tap, V
   parameter real    DELAY      = 30.0,     // comparator delay, ns
   parameter real    RDISCHARGE = 7.3e3,    // discharge switch with EN low, Ohm

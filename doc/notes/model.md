@@ -14,21 +14,24 @@ load current and, with EN low, the discharge switch drain VOUT.
 
 | parameter | default | meaning |
 |---|---|---|
-| VOC | 3.2 V | open-circuit voltage of the pump alone (dividers excluded) |
-| ROUT | 150 kOhm | output resistance of the pump at FCLK |
-| COUT | 57 pF | capacitance on VOUT inside the macro |
+| VOC | 5.963 V | open-circuit voltage of the pump alone (dividers excluded) |
+| ROUT | 129.6 kOhm | output resistance of the pump at FCLK |
+| COUT | 41.09 pF | capacitance on VOUT inside the macro |
 | CLOAD | 20 pF | the load's capacitance |
 | READY | 16 | ready count, CK cycles after EN |
 | FCLK | 20 MHz | clock at which ROUT holds |
-| RDIVIDER | 640 kOhm | both 3:1 dividers in parallel |
+| RDIVIDER | 637.7 kOhm | both 3:1 dividers in parallel |
 | HYSTERESIS | 9 mV | release below VREF at the tap |
 | DELAY | 30 ns | comparator delay |
 | RDISCHARGE | 7.3 kOhm | discharge switch with EN low |
 | VDDMIN | 0.9 V | lowest supply at which the logic runs |
 | TSTEP | 5 ns | time step of the drain between clock edges |
 
-RDISCHARGE is a resistor that takes VOUT from 2.5 V to 0.1 V in 1.8 us with 57 pF and 20 pF, the
-transistor figure of the 4/0.45 um hv NMOS at ss_hot. HYSTERESIS and DELAY are the comparator's
+The defaults of VOC, ROUT, COUT and RDIVIDER are the model bench's figures at tt below (core
+extracted), so an instance with no parameters is the typical macro; a chip simulation at another
+corner passes that corner's figures. RDISCHARGE is a resistor that takes VOUT from 2.5 V to 0.1 V
+in 1.8 us with 57 pF and 20 pF, the transistor figure of the 4/0.45 um hv NMOS at ss_hot (sized
+before the bench measured 37 to 45 pF; with 41 pF it takes 1.4 us). HYSTERESIS and DELAY are the comparator's
 design figures. VREF at 0 V makes the comparator stuck high, as on the transistors.
 
 ## How Voc, Rout and C are taken
