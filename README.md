@@ -12,9 +12,10 @@ Magic (DRC clean, LVS matched) and simulated extracted in every bench of the mac
 four of the five corners, in the mismatch samples and at the four crossings of the ranges. At
 ss_cold the extracted pump starts but loses regulation after its first burst, and its unregulated
 output (vopen) is short there: the pump's switches lose their gate drive at the slow corner, which
-the next pump change addresses. The real-number model, the self-test sequencer with its flow and
-the datasheet are not built yet. Every limit that is not met, and every part not built, stands in
-`signoff/pending`, which CI prints.
+the next pump change addresses. The real-number model (model/nicop.sv) follows the transistors'
+start-up at every corner, and the self-test sequencer (rtl/nicop_seq.sv) passes its bench around the
+model, its reset test and the kit's stock flow. The datasheet is doc/datasheet.md. Every limit
+that is not met stands in `signoff/pending`, which CI prints.
 
 ## Block diagram
 
@@ -43,7 +44,8 @@ TCLK ─┼──┤ tmux: TG  ├────►│ clkbuf: ready counter,   �
 | nicop_wells | spice/nicop_wells.spice | the vertical PNP of each switch well and of the output diode's well, sized from the drawing; it sits beside the core on N1 to N4, since no extraction draws it |
 | nicop_div | spice/nicop_div.spice | 3:1 rhigh divider with speed-up MIM (two instances: regulation and test) |
 | nicop_cmp | spice/nicop_cmp.spice | continuous-time comparator, folded input stage, hysteresis below VREF, own bias, VREF pull-down |
-| nicop_seq | not built yet | self-test sequencer, clocked by the macro's selected clock (TCLK when TM = 1), so that a stuck-high comparator in test mode with TCLK slower than CLK fails |
+| nicop_seq | rtl/nicop_seq.sv, flow/ | self-test sequencer, clocked by the macro's selected clock (TCLK when TM = 1), so that a stuck-high comparator in test mode with TCLK slower than CLK fails; through the kit's stock OpenROAD flow by flow/nicop_seq.tcl |
+| nicop (model) | model/nicop.sv | timed real-number model of the macro for chip simulations, its pump a Thevenin source whose Voc and Rout the model bench takes from core runs at each corner |
 
 ## Results
 
@@ -102,8 +104,11 @@ The tests, as CI runs them (`.ci/run` calls this):
 
     make test                         # own tests, layout, rules, signoff run of both configurations, pending
 
-Other targets: `make layout`, `make rules`, `make layout-png` (the picture above), and
-`make crossings BENCH=reg` (the crossings of the ranges, outside CI; sweeps/crossings.toml).
+Other targets: `make layout`, `make rules`, `make layout-png` (the picture above), `make seq` and
+`make flow` (the sequencer's bench and its flow), `make crossings BENCH=reg` (the crossings of the
+ranges, outside CI; sweeps/crossings.toml), and `make datasheet` (the charge-control comparison and
+the datasheet's plots, outside CI, about 2,300 CPU s; it installs Debian's gnuplot-nox if gnuplot is
+missing). `make sim` also leaves the start-up plot of its run in build/sim/.
 
 The project needs `signoff`, the machine's sign-off command, with ngspice, Magic, Netgen, KLayout
 and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict. Only SIGNOFF PASS is
@@ -116,8 +121,12 @@ state of this version.
 - `layout/`: the core's Magic script, the step that adds rhigh's marker layers, and the own rules
   script.
 - `benches/`: plain ngspice decks, one a bench; each deck's header says what each figure is and
-  its window. `atest_settled.tcl` fits ATEST's settled ratio from the atest deck's output.
+  its window. `atest_settled.tcl` fits ATEST's settled ratio from the atest deck's output;
+  `model/` holds the model bench (core runs, the fit of Voc and Rout, the model in Icarus).
+- `sweeps/`: runs outside CI, the crossings and the datasheet's comparison.
+- `model/`: the real-number model; `rtl/`: the sequencer; `flow/`: its flow script, config and SDC.
 - `signoff/`: the two configurations, the locked limits and `pending`.
 - `tests/`: tests of the own measures (cases in tests/cases/) and the planted faults.
+- `doc/datasheet.md`: the datasheet, with the charge-control comparison and its plots.
 - `doc/design_review.rst`: every review finding with its test or run and result; `doc/notes/`:
   design failures met, with cause and fix, the crossings and the CPU budget.
