@@ -1,4 +1,4 @@
-# NICOP datasheet (draft)
+# NICOP datasheet
 
 NICOP makes a regulated 2.5 V supply from the 1.2 V core supply of IHP SG13G2, for the gates of a
 2.4 GHz T/R switch. A four-stage Dickson pump with hv PMOS charge-transfer switches runs from a
@@ -53,13 +53,54 @@ is switched onto ATEST through a transmission gate. ATEST then reads VOUT/3 into
 1 GOhm and 20 pF. With TM low ATEST is high impedance. TM has a weak pull-down, so a floating TM
 means normal operation.
 
-The self-test sequencer (rtl/nicop_seq.sv, being written) checks that the pump starts in the
-expected time. It is clocked by the macro's selected clock, so TCLK in test mode. It counts clock
+The self-test sequencer (rtl/nicop_seq.sv) checks that the pump starts in the expected time. It is clocked by the macro's selected clock, so TCLK in test mode. It counts clock
 cycles from the rise of EN to the first rise of REG, and raises PASS only if that count lies
 inside a window of 20 to 400 cycles (1 to 20 us at 20 MHz). Taking EN low clears it. Clocking the
 sequencer from the selected clock matters in test mode: a comparator stuck high would raise REG at
 the end of the ready count, and a count taken on a faster CLK while the tester runs TCLK slowly
 could land inside the window and pass a dead pump.
+
+The sequencer synchronises EN and REG with two flip-flops each and raises DONE on REG, or once
+the count passes 400 without it, in which case PASS stays low. Its bench around the model
+(tests/seq/) runs a good pump, a dead pump, one that regulates too early and one too late, the
+stuck comparator in test mode with TCLK at a quarter of CLK, and a re-enable, and reads no
+failure; its reset test in Icarus finds no unknown output. Through the kit's stock OpenROAD flow
+at the slow and fast corners with a 5 % derate it routes with no violation (figures in the
+results table).
+
+| sequencer port | direction | function |
+|---|---|---|
+| clk | in | the macro's selected clock (TCLK when TM = 1) |
+| rst_n | in | asynchronous reset, active low |
+| en | in | the macro's EN |
+| REG | in | the macro's REG |
+| pass | out | 1 when REG first rose 20 to 400 cycles after EN |
+| done | out | 1 once the start has been judged |
+
+## Real-number model
+
+model/nicop.sv is the macro's view for chip simulations, with the macro's ports and VDD, VREF,
+VOUT and ATEST as reals. Its pump is a Thevenin source, Voc = Vin + N Vclk C/(C+Cp) - Vt behind
+Rout = N/(f C), that moves VOUT once a pump cycle, and the ready count, the RUN flop, the
+comparator with its hysteresis and delay, the discharge and test mode follow the circuit. The
+model bench takes Voc and Rout at each corner from two core runs with VOUT held at 1.2 V and 2.4 V,
+and C from a charge run, and compares the model's start-up with the macro's on transistors:
+
+| corner | Voc | Rout | C | start-up, transistors | start-up, model | error |
+|---|---|---|---|---|---|---|
+| tt | 5.963 V | 129.6 kOhm | 41.09 pF | 6.358 us | 5.885 us | -7.4 % |
+| ss_cold | 4.328 V | 117.7 kOhm | 37.01 pF | 8.750 us | 8.385 us | -4.2 % |
+| ss_hot | 5.104 V | 156.2 kOhm | 37.03 pF | 9.250 us | 9.085 us | -1.8 % |
+| ff_cold | 7.332 V | 129.7 kOhm | 45.14 pF | 5.043 us | 4.735 us | -6.1 % |
+| ff_hot | current source, 37.0 uA | | 45.17 pF | 5.891 us | 6.135 us | +4.1 % |
+
+*Model bench, `signoff sim signoff/nicop.toml model --corner CORNER`, core extracted, the other
+blocks schematic; Voc, Rout and C from the transistors, the start-up of the model from Icarus.*
+
+Voc is the line through the start-up range, so it lies far above what the pump reaches open loop
+(3.15 V at 5 uA at tt): the model serves start-up and regulation, not the unregulated output. At
+ff_hot the pump's current rises with VOUT over the range, so the model takes it as a current
+source (design note on the model).
 
 ## Ports
 
