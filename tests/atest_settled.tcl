@@ -10,8 +10,6 @@ set script [file join $root benches atest_settled.tcl]
 set cases [file join $root tests cases atest_settled]
 set work [file join $root build tests atest_settled]
 file mkdir $work
-set passed 0
-set failed 0
 
 proc log_lines {model} {
     dict with model {}
@@ -44,17 +42,7 @@ proc run {script log} {
     return [list $status $output]
 }
 
-proc check {name ok detail} {
-    upvar passed passed failed failed
-    if {$ok} {
-        incr passed
-        puts "pass  $name"
-    } else {
-        incr failed
-        puts "FAIL  $name: $detail"
-    }
-}
-
+source [file join [file dirname [file normalize [info script]]] check.tcl]
 foreach path [lsort [glob -directory $cases *.case]] {
     set name [file rootname [file tail $path]]
     set channel [open $path]

@@ -3,20 +3,8 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set script [file join $root flow nicop_seq.tcl]
-set passed 0
-set failed 0
 
-proc check {name ok detail} {
-    upvar passed passed failed failed
-    if {$ok} {
-        incr passed
-        puts "pass  $name"
-    } else {
-        incr failed
-        puts "FAIL  $name: $detail"
-    }
-}
-
+source [file join [file dirname [file normalize [info script]]] check.tcl]
 foreach folder [lsort [glob -type d -directory [file join $root tests cases flow] *]] {
     set name [file tail $folder]
     set channel [open [file join $folder expect]]

@@ -3,20 +3,8 @@
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root benches model measure.tcl]
 set cases [file join $root tests cases model]
-set passed 0
-set failed 0
 
-proc check {name ok detail} {
-    upvar #0 passed passed failed failed
-    if {$ok} {
-        incr passed
-        puts "pass  $name"
-    } else {
-        incr failed
-        puts "FAIL  $name: $detail"
-    }
-}
-
+source [file join [file dirname [file dirname [file normalize [info script]]]] check.tcl]
 proc near {value want} {
     expr {abs($value - $want) <= 1e-6 * max(abs($want), 1e-30)}
 }
