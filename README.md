@@ -49,8 +49,9 @@ TCLK ─┼──┤ tmux: TG  ├────►│ clkbuf: ready counter,   �
 
 ## Results
 
-Figures from the CI run (`.ci/run` on a clean clone with an empty HOME) of commit CICOMMIT:
-SIGNOFF OPEN for both configurations in CIMIN minutes of wall time. The pump core with its clock
+Figures from the CI run (`.ci/run` on a clean clone with an empty HOME) of commit ea9ce1d:
+CIVERDICT The rows of the regulated macro are judged by signoff as a whole-macro netlist, which its
+table calls schematic since the dividers, comparator and test mux are not drawn. The pump core with its clock
 buffers is extracted (capacitance only) in every figure; the dividers, comparator and test mux are
 schematic with estimated wire loads. Worst over the five corners unless stated.
 
@@ -66,17 +67,24 @@ schematic with estimated wire loads. Worst over the five corners unless stated.
 | idd | at most 200 uA, tt | 75.9 uA | | | met |
 | atest | within 1 % | -0.19 % | -0.19 % | tt | met |
 | atest_mc | within 1 %, 10 samples | | -0.49 % | tt sample 3 | met |
-| idd_off (stretch) | at most 1 uA, ff_hot | | IDDOFF | ff_hot | missed, gates nothing |
+| idd_off (stretch) | at most 1 uA, ff_hot | | 1.022 uA | ff_hot | missed, gates nothing |
 | out_*_10u (stretch) | 2.40 to 2.60 V, 120 mV at 10 uA | | | | not measured: at ss_cold REG first rises after the 22 us run |
 | vnode_max | at most 3.3 V, fast corners | | 3.216 V | ff_cold | met |
-| cmp_offset | sigma at most 3 mV, 30 samples | CMPSIG | | | met |
+| cmp_offset | sigma at most 3 mV, 30 samples | 1.002 mV | | | met |
 | function_tt | 2.40 to 2.60 V, tt | 2.488 V | | | met |
 | function | 2.40 to 2.60 V | 2.488 V | 2.480 V | ss_hot | pending: no value at ss_cold |
-| vopen (nicop_core) | at least 2.75 V | VOPENTT | VOPENSS | ss_cold | pending |
-| model_startup, seq_*, flow_* | | | | | not built yet |
+| vopen (nicop_core) | at least 2.75 V | 3.154 V | 2.155 V | ss_cold | pending: the pump change of C3 in the design review (ss_hot 2.771 V, ff 3.53 to 3.54 V) |
+| model_startup | error at most 10 % | 7.44 % | 7.44 % | tt | met (ss_cold 4.18, ss_hot 1.79, ff_cold 6.12, ff_hot 4.13 %; model against the extracted core) |
+| seq_bench | no failed check | 0 | | | met (model) |
+| seq_reset | no unknown output | 0 | | | met (Icarus, RTL) |
+| flow_violations | none | 0 | | | met (routed) |
+| flow_setup | slack at least 0 | 38.98 ns | | slow | met (fast 39.45 ns, routed with extracted parasitics) |
+| flow_hold | slack at least 0 | 0.102 ns | | fast | met (slow 0.594 ns) |
 
-Both planted faults are caught: a 2 % ratio slip in the test divider fails atest at every corner,
-and switch wells tied to their input node fail LVS. `make test` writes each configuration's whole
+Four planted faults, each a patch applied to a copy, are caught: a 2 % ratio slip in the test
+divider fails atest at every corner, switch wells tied to their input node fail LVS, the
+sequencer's window bounds swapped fail seq_bench, and stage 2's capacitor drawn at a quarter of its
+area (moving the model's Voc and Rout) fails function_tt. `make test` writes each configuration's whole
 table to build/signoff/NAME/spec/table.md. The design notes give the schematic figures where they
 differ, and the crossings of the ranges (regulated rows met at all four).
 

@@ -21,29 +21,38 @@ Measured one at a time on the schematic at tt, before they were combined.
 
 ## Each bench in a whole run
 
-Full `signoff run signoff/nicop.toml` of commit 7aff180 (schematic core, wire estimates of the
-core already removed, compact logic and the new charge control), in a worktree with nothing beside
-it, eight runs at once on eight cores; one or two scratch runs shared the machine for part of it,
-so the times are upper figures. Times are from the run files (deck written to log closed).
+The CI run of commit 15fc697 (`.ci/run` on a clean clone with an empty HOME, eight cores, nothing
+else running), with the core extracted in every bench. Times are from the run folders (deck
+written to log closed), eight runs at once, so each is close to one core's CPU time; the model
+bench runs three ngspice jobs at once, so its CPU column is from single runs of the bench.
 
-| bench | simulated | runs | mean a run | longest | CPU in all | rows |
+| bench | simulated | runs | mean a run | longest | in all | rows |
 |---|---|---|---|---|---|---|
-| reg | until 5.5 us after the first REG rise, 22 us at most | 20: five corners, ten samples, five at 10 uA | 527 s (tt 438 s; 1205 s before) | 967 s (ss_cold at 10 uA, which never regulated within 22 us) | 10,531 s | out_*, startup, ipeak, ripple, idd, vnode_max, function* |
-| atest | 7.5 us | 15: five corners, ten samples | 284 s (522 s before) | 388 s (ss_cold) | 4,260 s | atest, atest_mc |
-| atest, fault atest_divider_slip | 7.5 us | 5, one a corner | about 300 s | | about 1,500 s | the fault |
-| cmp | 14.5 us | 30 samples | 13 s | 20 s | 388 s | cmp_offset |
-| off | 4 us | 1, ff_hot | 43 s | | 43 s | idd_off |
+| reg | until 5.5 us after the first REG rise, 22 us at most | 20: five corners, ten samples, five at 10 uA | 702 s (tt 574 s, ss_cold 921 s) | 1,612 s (ss_cold at 10 uA, which never regulates within 22 us) | 14,046 s | out_*, startup, ipeak, ripple, idd, vnode_max, function* |
+| atest | 7.5 us | 15: five corners, ten samples | 379 s (tt 336 s) | 608 s (ss_cold) | 5,684 s | atest, atest_mc |
+| model | two 1.82 us core runs, a charge run, the macro to 2.40 V, the model in Icarus | 5, one a corner | 496 s wall, 426 to 717 s CPU | 690 s wall (ss_cold) | 2,482 s wall, about 2,700 s CPU | model_startup |
+| cmp | 14.5 us | 30 samples | 11 s | 14 s | 343 s | cmp_offset |
+| off | 4 us | 1, ff_hot | 52 s | | 52 s | idd_off |
+| flow | the stock flow on the sequencer, two threads | 1 | 113 s wall (97 s user in a single run) | | 113 s | flow_* |
+| seq | Icarus, the bench and the reset test | 1 | 1 s | | 1 s | seq_bench, seq_reset |
+| faults of nicop.toml | atest_divider_slip (atest at five corners) and seq_window_reversed | 6 | | | 746 s wall | |
+| core (nicop_core.toml) | 8 us | 5, one a corner | about 480 s | | 556 s wall | vopen |
+| faults of nicop_core.toml | well_on_input_node (LVS) and stage2_cap_quarter (the core bench at five corners) | | | | 1,054 s wall | |
 
-That run took 44 minutes of wall time and 14,358 CPU s (ngspice's user time as the shell's
-`time` reports it), against 76 minutes and 35,100 CPU s for the first circuit. The first run of
-signoff/nicop_core.toml (extracted core, core bench at five corners, DRC, LVS, extraction and the
-layout fault) took 2,000 CPU s with two cores.
+That run took 1 h 35 min of wall time and 30,227 CPU s (user time of the whole `.ci/run`,
+532 % of one core on average). It failed only because signoff refused the stage 2 capacitor fault
+on vopen (design note on the model); the fault now reruns one reg run at tt in place of five core
+runs, about 1,300 CPU s less (an estimate from single runs).
 
 ## Where CI stands
 
-The final CI run's wall time is in the README. Two cores would take about 16,400 CPU s / 2, over
-two hours, which is still above the 120 minutes that CI allows on such a machine. What is left to
-take: the ten mismatch samples of reg (about 4,700 CPU s) carry the whole start-up only because
-out_min_mc and out_max_mc share the figure with the start-up rows, and the five 10 uA runs (about
-3,000 CPU s) serve stretch rows; both are fixed by the locked rows, so the next lever is the cost
-of a time point, not the count of runs.
+The final CI run's wall time and CPU time are in the README. CI is far from the specification's
+aim. At about 29,000 CPU s, eight cores need an hour even if every run overlapped perfectly,
+against 30 minutes, and a machine with two cores would take four hours against the 120 minutes
+that CI allows. The extracted core costs more than the schematic did: reg at tt went from 438 s
+(schematic, commit 7aff180) to 574 s. The largest shares are fixed by locked rows: 15 of reg's 20 runs are
+the ten mismatch samples, which carry the whole start-up only because out_min_mc and out_max_mc
+share the figure with the start-up rows, and the five 10 uA runs, which serve stretch rows (the
+ss_cold one runs the full 22 us). The next levers are the cost of a time
+point (the macro's device count), and a pump that regulates at ss_cold, which would end that
+corner's reg runs 5.5 us after the first REG rise instead of at 22 us.

@@ -118,5 +118,10 @@ patch, LVS still matches (and fails with the layout patched alone) and DRC is cl
 | model bench's hold runs at tt, Voc | 5.963 V | 3.729 V |
 | the same, Rout | 129.6 kOhm | 163.2 kOhm |
 
-The fault is the [[fault]] stage2_cap_quarter of signoff/nicop_core.toml, on the row vopen, which
-already misses at ss_cold without it. The two core runs took 481 s (tt) and 487 s (ff_hot).
+The two core runs took 481 s (tt) and 487 s (ff_hot). The fault was first the [[fault]]
+stage2_cap_quarter of signoff/nicop_core.toml, on the row vopen. In the CI run of commit 15fc697
+signoff refused it there ("spec:vopen fails without the fault too, so it can catch nothing"),
+since vopen misses at ss_cold without it, and that CI run failed on it. It is now a [[fault]] of
+signoff/nicop.toml on function_tt, the mean output in regulation at tt, one reg run: with 2.446 V
+left at 5 uA below the comparator's threshold of 2.50 V, the macro never regulates at tt, so the
+row gets no value. The run that shows it caught is the CI run of the README.
