@@ -213,28 +213,35 @@ peak supply current, and that is where we do see the gain (2.4 times lower).
 
 ## Results
 
-The rows are those of the README's results table, and they are filled from the final CI run.
+From the CI run of commit ea9ce1d (the README's table). The pump core with its clock buffers is
+extracted (capacitance only) in every transistor figure, and the dividers, comparator and test mux
+are schematic with estimated wire loads. Worst over the five corners unless stated.
 
 | row | limit | tt | worst | where | status |
 |---|---|---|---|---|---|
-| out_min | at least 2.40 V | | | | |
-| out_max | at most 2.60 V | | | | |
-| out_min_mc | at least 2.40 V, 10 samples | | | | |
-| out_max_mc | at most 2.60 V, 10 samples | | | | |
-| startup | at most 20 us | | | | |
-| ipeak | at most 2.0 mA | | | | |
-| ripple | at most 120 mV | | | | |
-| idd | at most 200 uA, tt | | | | |
-| atest | within 1 % | | | | |
-| atest_mc | within 1 %, 10 samples | | | | |
-| idd_off (stretch) | at most 1 uA, ff_hot | | | | |
-| out_*_10u (stretch) | 2.40 to 2.60 V, 120 mV at 10 uA | | | | |
-| vnode_max | at most 3.3 V, fast corners | | | | |
-| cmp_offset | sigma at most 3 mV, 30 samples | | | | |
-| function_tt | 2.40 to 2.60 V, tt | | | | |
-| function | 2.40 to 2.60 V | | | | |
-| vopen (nicop_core) | at least 2.75 V | | | | |
-| model_startup, seq_*, flow_* | | | | | |
+| out_min | at least 2.40 V | 2.449 V | 2.275 V | ss_cold | pending: at ss_cold the pump loses regulation after its first burst (2.439 V at ff_hot, the worst of the other four) |
+| out_max | at most 2.60 V | 2.532 V | 2.544 V | ff_hot | met |
+| out_min_mc | at least 2.40 V, 10 samples | | 2.445 V | tt sample 10 | pending: sample 2 stopped on 'timestep too small' (tool) |
+| out_max_mc | at most 2.60 V, 10 samples | | 2.540 V | tt sample 6 | pending: the same stopped sample |
+| startup | at most 20 us | 6.36 us | 9.25 us | ss_hot | met |
+| ipeak | at most 2.0 mA | 1.004 mA | 1.375 mA | ff_hot | pending: no value at ss_cold (no second burst) |
+| ripple | at most 120 mV | 78.2 mV | 97.9 mV | ff_hot | pending: no value at ss_cold |
+| idd | at most 200 uA, tt | 75.9 uA | | | met |
+| atest | within 1 % | -0.19 % | -0.19 % | tt | met |
+| atest_mc | within 1 %, 10 samples | | -0.49 % | tt sample 3 | met |
+| idd_off (stretch) | at most 1 uA, ff_hot | | 1.022 uA | ff_hot | missed, gates nothing |
+| out_*_10u (stretch) | 2.40 to 2.60 V, 120 mV at 10 uA | | | | not measured: at ss_cold REG first rises after the 22 us run |
+| vnode_max | at most 3.3 V, fast corners | | 3.216 V | ff_cold | met |
+| cmp_offset | sigma at most 3 mV, 30 samples | 1.002 mV | | | met |
+| function_tt | 2.40 to 2.60 V, tt | 2.488 V | | | met |
+| function | 2.40 to 2.60 V | 2.488 V | 2.480 V | ss_hot | pending: no value at ss_cold |
+| vopen (nicop_core) | at least 2.75 V | 3.154 V | 2.155 V | ss_cold | pending: the pump change of C3 in the design review (ss_hot 2.771 V, ff 3.53 to 3.54 V) |
+| model_startup | error at most 10 % | 7.44 % | 7.44 % | tt | met (ss_cold 4.18, ss_hot 1.79, ff_cold 6.12, ff_hot 4.13 %; model against the extracted core) |
+| seq_bench | no failed check | 0 | | | met (model) |
+| seq_reset | no unknown output | 0 | | | met (Icarus, RTL) |
+| flow_violations | none | 0 | | | met (routed) |
+| flow_setup | slack at least 0 | 38.98 ns | | slow | met (fast 39.45 ns, routed with extracted parasitics) |
+| flow_hold | slack at least 0 | 0.102 ns | | fast | met (slow 0.594 ns) |
 
 ## The drawn core
 
