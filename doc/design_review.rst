@@ -154,8 +154,10 @@ Second review (plan, before the first circuit)
      - high
      - The sequencer is clocked by the macro's selected clock (TCLK when TM = 1), with a case of
        a stuck-high comparator and TCLK slower than CLK in its bench.
-     - sequencer bench
-     - Not built yet (signoff/pending).
+     - sequencer bench (tests/seq/), stuck case: TM = 1, TCLK at a quarter of CLK, VREF at 0 V
+     - Met in the CI run of ea9ce1d (seq.failures = 0): the sequencer on the selected clock
+       fails the start, and a second sequencer on CLK alone, watching the same model, passes it
+       (REG 60.8 CLK cycles after EN, inside the window), so the case tells the clocks apart.
    * - S3
      - The vopen bench started VOUT above the limit, so a pump that settles at 2.72 V still read
        2.75 V after 15 us.
