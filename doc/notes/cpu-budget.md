@@ -41,8 +41,8 @@ bench runs three ngspice jobs at once, so its CPU column is from single runs of 
 
 That run took 1 h 35 min of wall time and 30,227 CPU s (user time of the whole `.ci/run`,
 532 % of one core on average). It failed only because signoff refused the stage 2 capacitor fault
-on vopen (design note on the model); the fault now reruns one reg run at tt in place of five core
-runs, about 1,300 CPU s less (an estimate from single runs).
+on vopen (design note on the model). In the CI run of ea9ce1d that fault reruns one reg run at tt
+in place of five core runs, and the faults of nicop.toml took 1,294 s of wall time.
 
 ## Where CI stands
 

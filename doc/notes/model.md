@@ -123,5 +123,8 @@ stage2_cap_quarter of signoff/nicop_core.toml, on the row vopen. In the CI run o
 signoff refused it there ("spec:vopen fails without the fault too, so it can catch nothing"),
 since vopen misses at ss_cold without it, and that CI run failed on it. It is now a [[fault]] of
 signoff/nicop.toml on function_tt, the mean output in regulation at tt, one reg run: with 2.446 V
-left at 5 uA below the comparator's threshold of 2.50 V, the macro never regulates at tt, so the
-row gets no value. The run that shows it caught is the CI run of the README.
+left at 5 uA below the comparator's threshold of 2.50 V, the macro never regulates at tt. In the
+CI run of ea9ce1d it was still not caught: with no REG rise the reg deck stops on an ngspice error
+("measure tend5: no such vector as 'regw'") instead of printing no 5 uA figures, and signoff
+counts an error, unlike a missing figure, as no catch. It stays in as a listed miss in
+signoff/pending. The mend is in the reg deck: when REG never rises it must end without an error.
