@@ -50,8 +50,12 @@ TCLK ─┼──┤ tmux: TG  ├────►│ clkbuf: ready counter,   �
 ## Results
 
 Figures from the CI run (`.ci/run` on a clean clone with an empty HOME) of commit ea9ce1d:
-CIVERDICT The rows of the regulated macro are judged by signoff as a whole-macro netlist, which its
-table calls schematic since the dividers, comparator and test mux are not drawn. The pump core with its clock
+SIGNOFF OPEN for signoff/nicop_core.toml, and SIGNOFF FAIL for signoff/nicop.toml on one item
+alone, the stage 2 capacitor fault, which was not caught. That fault is now listed in
+signoff/pending; since that run only the pending list and documents changed, so the same figures
+give SIGNOFF OPEN, but CI has not been run again. The run took 1 h 26 min of wall time and 28,836
+CPU s (user) on eight cores. signoff's own table calls the
+macro's rows schematic, since the dividers, comparator and test mux are not drawn. The pump core with its clock
 buffers is extracted (capacitance only) in every figure; the dividers, comparator and test mux are
 schematic with estimated wire loads. Worst over the five corners unless stated.
 

@@ -46,7 +46,8 @@ in place of five core runs, and the faults of nicop.toml took 1,294 s of wall ti
 
 ## Where CI stands
 
-The final CI run's wall time and CPU time are in the README. CI is far from the specification's
+The last CI run, of commit ea9ce1d, took 1 h 26 min of wall time and 28,836 CPU s (user), eight
+cores. CI is far from the specification's
 aim. At about 29,000 CPU s, eight cores need an hour even if every run overlapped perfectly,
 against 30 minutes, and a machine with two cores would take four hours against the 120 minutes
 that CI allows. The extracted core costs more than the schematic did: reg at tt went from 438 s
