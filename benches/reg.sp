@@ -17,7 +17,13 @@
 *   vnode_max   highest pump node (N1 to N4) from enable to the end
 *   vout_min0, vout_max0, ripple0_mv  the same at 0 uA, from 0.2 us after the step to the end
 *               (min and max need no whole bursts)
-* With no second REG rise before the step the 5 uA figures are not printed, so their rows fail.
+* With a first REG rise but no second one before the step the 5 uA figures are not printed, so
+* their rows fail. A macro that never regulates (no REG rise by 22 us) has no window and no load
+* step: its vout_avg is then the mean VOUT over the run's last {t5}, the output it gives at 5 uA
+* unregulated, so the function rows fail on that value; only the figures whose instants exist are
+* printed (t_start_us and vout_max once VOUT reaches 2.40 V, vnode_max always).
+* The measures of those instants may fail (may_fail in the configuration); each starts at -1 and
+* the figures that use it are guarded.
 
 .include ../spice/nicop.spice
 
@@ -83,48 +89,65 @@ let vnode = max(max(v(xdut.n1), v(xdut.n2)), max(v(xdut.n3), v(xdut.n4)))
 let npoints = length(time)
 let tlast = time[npoints - 1]
 
+* instants that a pump which never regulates does not reach: -1 until measured
+let tup = -1
+let treg1 = -1
+let tstep = -1
+
 * start-up
 meas tran ten when v(EN)=0.6 rise=1
 meas tran tup when v(VOUT)=2.40 rise=1
-let t_start_us = (tup - ten) * 1e6
-print t_start_us
+if tup gt 0
+  let t_start_us = (tup - ten) * 1e6
+  print t_start_us
+  meas tran vout_max max v(VOUT) from=$&tup to=$&tlast
+end
 
 * regulation, whole run after start-up
 meas tran treg1 when v(REG)=0.6 rise=1
-meas tran vout_max max v(VOUT) from=$&tup to=$&tlast
-meas tran vout_min min v(VOUT) from=$&treg1 to=$&tlast
+if treg1 gt 0
+  meas tran vout_min min v(VOUT) from=$&treg1 to=$&tlast
+  meas tran tstep when v(loadon)=0.5 fall=1
+end
 
 * 5 uA window: whole burst periods up to the load step
 * REG masked from the step on, so its last rise is the last one before the step
-meas tran tstep when v(loadon)=0.5 fall=1
-let regw = v(REG) * (time lt tstep)
-meas tran tend5 when regw=0.6 rise=LAST
-let rising = (regw[1, npoints - 1] gt 0.6) and (regw[0, npoints - 2] le 0.6)
-let later = time[1, npoints - 1] gt (treg1 + 10n)
-let bursts = mean(rising and later) * (npoints - 1)
-if bursts ge 1
-  let win_start_us = treg1 * 1e6
-  let win_end_us = tend5 * 1e6
-  print win_start_us win_end_us bursts
-  meas tran vout_avg avg v(VOUT) from=$&treg1 to=$&tend5
-  meas tran vmax5 max v(VOUT) from=$&treg1 to=$&tend5
-  meas tran vmin5 min v(VOUT) from=$&treg1 to=$&tend5
-  let ripple_mv = (vmax5 - vmin5) * 1e3
-  print ripple_mv
-  meas tran idd5 avg idd from=$&treg1 to=$&tend5
-  let idd_ua = idd5 * 1e6
-  print idd_ua
-  meas tran ipk5 max idd from=$&treg1 to=$&tend5
-  let ipeak_ma = ipk5 * 1e3
-  print ipeak_ma
+if tstep gt 0
+  let regw = v(REG) * (time lt tstep)
+  meas tran tend5 when regw=0.6 rise=LAST
+  let rising = (regw[1, npoints - 1] gt 0.6) and (regw[0, npoints - 2] le 0.6)
+  let later = time[1, npoints - 1] gt (treg1 + 10n)
+  let bursts = mean(rising and later) * (npoints - 1)
+  if bursts ge 1
+    let win_start_us = treg1 * 1e6
+    let win_end_us = tend5 * 1e6
+    print win_start_us win_end_us bursts
+    meas tran vout_avg avg v(VOUT) from=$&treg1 to=$&tend5
+    meas tran vmax5 max v(VOUT) from=$&treg1 to=$&tend5
+    meas tran vmin5 min v(VOUT) from=$&treg1 to=$&tend5
+    let ripple_mv = (vmax5 - vmin5) * 1e3
+    print ripple_mv
+    meas tran idd5 avg idd from=$&treg1 to=$&tend5
+    let idd_ua = idd5 * 1e6
+    print idd_ua
+    meas tran ipk5 max idd from=$&treg1 to=$&tend5
+    let ipeak_ma = ipk5 * 1e3
+    print ipeak_ma
+  end
+
+  * 0 uA window
+  let tbeg0 = tstep + 0.2u
+  meas tran vout_max0 max v(VOUT) from=$&tbeg0 to=$&tlast
+  meas tran vout_min0 min v(VOUT) from=$&tbeg0 to=$&tlast
+  let ripple0_mv = (vout_max0 - vout_min0) * 1e3
+  print ripple0_mv
 end
 
-* 0 uA window
-let tbeg0 = tstep + 0.2u
-meas tran vout_max0 max v(VOUT) from=$&tbeg0 to=$&tlast
-meas tran vout_min0 min v(VOUT) from=$&tbeg0 to=$&tlast
-let ripple0_mv = (vout_max0 - vout_min0) * 1e3
-print ripple0_mv
+* never regulated: the output at 5 uA over the run's last t5 (3 us; no braces in .control)
+if treg1 lt 0
+  let tlate = tlast - 3u
+  meas tran vout_avg avg v(VOUT) from=$&tlate to=$&tlast
+end
 
 * pump nodes, enable to end
 meas tran vnode_max max vnode from=0.2u to=$&tlast

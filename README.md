@@ -85,12 +85,12 @@ schematic with estimated wire loads. Worst over the five corners unless stated.
 | flow_setup | slack at least 0 | 38.98 ns | | slow | met (fast 39.45 ns, routed with extracted parasitics) |
 | flow_hold | slack at least 0 | 0.102 ns | | fast | met (slow 0.594 ns) |
 
-Three planted faults, each a patch applied to a copy, are caught: a 2 % ratio slip in the test
-divider fails atest at every corner, switch wells tied to their input node fail LVS, and the
-sequencer's window bounds swapped fail seq_bench. The fourth, stage 2's capacitor drawn at a
-quarter of its area (moving the model's Voc and Rout), is not caught yet and stands in
-signoff/pending: the macro then never regulates at tt, but the reg deck stops on an ngspice error
-instead of printing a failing figure, and signoff counts an error as no catch. `make test` writes each configuration's whole
+Four planted faults, each a patch applied to a copy, are caught: a 2 % ratio slip in the test
+divider fails atest at every corner, switch wells tied to their input node fail LVS, the
+sequencer's window bounds swapped fail seq_bench, and stage 2's capacitor drawn at a quarter of its
+area (moving the model's Voc and Rout) leaves the macro short of regulation at tt, so function_tt
+misses (1.935 V in a single reg run with the patch; the CI run that confirms it is named in the
+results below). `make test` writes each configuration's whole
 table to build/signoff/NAME/spec/table.md. The design notes give the schematic figures where they
 differ, and the crossings of the ranges (regulated rows met at all four).
 

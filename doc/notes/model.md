@@ -126,5 +126,10 @@ signoff/nicop.toml on function_tt, the mean output in regulation at tt, one reg 
 left at 5 uA below the comparator's threshold of 2.50 V, the macro never regulates at tt. In the
 CI run of ea9ce1d it was still not caught: with no REG rise the reg deck stops on an ngspice error
 ("measure tend5: no such vector as 'regw'") instead of printing no 5 uA figures, and signoff
-counts an error, unlike a missing figure, as no catch. It stays in as a listed miss in
-signoff/pending. The mend is in the reg deck: when REG never rises it must end without an error.
+counts an error, unlike a missing figure, as no catch. The reg deck now ends without an error
+when REG never rises: the instants that such a pump never reaches start at -1 and are listed in
+the bench's may_fail, and a macro that never regulates prints its mean VOUT over the run's last
+3 us as vout_avg, the output it gives at 5 uA unregulated. With the patch on a scratch copy, one
+reg run at tt (extracted core, 2026-12-26) printed vout_avg = 1.935 V and no ngspice error, so
+function_tt misses on a value; the clean deck's figures at tt were unchanged (vout_avg 2.488 V,
+start-up 6.358 us, ripple 78.2 mV, ipeak 1.004 mA).
