@@ -67,7 +67,7 @@ vcmp cmps 0 pwl(0 0 1510n 0 1510.5n {vdd} 1710n {vdd} 1710.5n 0
 rcmp cmps cmpr 1k
 xbcmp cmp cmpr vdrv 0 sg13g2_buf_1
 
-xdut ck cmp en reg f1 f2 f3 f4 g1l enb vdd0 0 nicop_clkbuf
+xdut ck cmp en reg f1 f2 f3 f4 g1l k1 k2 k3 enb vdd0 0 nicop_clkbuf
 
 * plate loads, each behind an ammeter for its charging current
 vm1 f1 f1m 0
@@ -83,6 +83,10 @@ xwreg reg 0 cparasitic c=20f
 xwenb enb 0 cparasitic c=30f
 * G1L feeds the source of switch 1's gate-inverter NMOS in the pump: its wire and that junction
 xwg1l g1l 0 cparasitic c=30f
+* each turn-off kick drives a 5 um MIM into a switch gate of about 40 fF: the MIM to ground here
+xlk1 k1 0 cap_cmim w=5u l=5u
+xlk2 k2 0 cap_cmim w=5u l=5u
+xlk3 k3 0 cap_cmim w=5u l=5u
 
 .save i(vvdd0) v(vdd0) v(f1) v(f2) v(f3) v(f4) v(enb) v(cmp) v(ck) v(en)
 .save i(vm1) i(vm2) i(vm3) i(vm4) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.s4)

@@ -1,7 +1,7 @@
 * nicop_clkbuf: ready counter, RUN gate, non-overlap phases, throttled plate drivers
 .include nicop_dffr.spice
 
-.subckt nicop_clkbuf CK CMP EN REG F1 F2 F3 F4 G1L ENB VDD VSS
+.subckt nicop_clkbuf CK CMP EN REG F1 F2 F3 F4 G1L K1 K2 K3 ENB VDD VSS
 * MOS junction areas are left at the kit's defaults (computed by the wrappers)
 
 * enable buffers
@@ -77,6 +77,14 @@ xg1l G1L a1 VDD VSS sg13g2_inv_2
 xx3 x3 a1 a1_d VDD VSS sg13g2_nand2_1
 xx2 x2 a2 VDD VSS sg13g2_inv_1
 xx4 x4 a2 a2_d VDD VSS sg13g2_nand2_1
+
+* switch turn-off kicks, copies of x1, x2 and x3
+* Each rises a plate's fall time before its plate falls and lifts switch k's gate through a small
+* MIM in the pump, so the switch is off before the next plate rises even where the node-to-node
+* pull-up has no drive left (slow corner, design note on the turn-off kick)
+xk1 K1 a1 VDD VSS sg13g2_inv_1
+xk2 K2 a2 VDD VSS sg13g2_inv_1
+xk3 K3 a1 a1_d VDD VSS sg13g2_nand2_1
 
 * Plate drivers
 * Each plate PMOS draws from VDD through its own charge-control PMOS, gate low while EN = 1. We

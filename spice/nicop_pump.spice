@@ -1,5 +1,5 @@
 * nicop_pump: four-stage Dickson pump with PMOS charge-transfer switches
-.subckt nicop_pump F1 F2 F3 F4 G1L ENB VOUT n1 n2 n3 n4 VDD VSS
+.subckt nicop_pump F1 F2 F3 F4 G1L K1 K2 K3 ENB VOUT n1 n2 n3 n4 VDD VSS
 
 * Junction areas of the MOS devices are left at 0, so the kit's wrappers compute as/ad/ps/pd.
 
@@ -46,6 +46,13 @@ xsw3 n4 g3 n3 n4 sg13_hv_pmos w=16u l=0.4u ng=2
 xsd3 n4 n4 n3 n4 sg13_hv_pmos w=2u l=0.4u
 xip3 g3 n3 n4 n4 sg13_hv_pmos w=4u l=0.4u
 xin3 g3 n3 n2 VSS sg13_hv_nmos w=4u l=0.45u
+
+* turn-off kick capacitors, top plate on the switch gate
+* 5 um (about 40 fF, near the gate node's own): 7 um and 14 um lifted the gate more but moved
+* more charge back down the chain each cycle and gave less output
+xkc1 g1 K1 cap_cmim w=5u l=5u
+xkc2 g2 K2 cap_cmim w=5u l=5u
+xkc3 g3 K3 cap_cmim w=5u l=5u
 
 * output diode, well on VOUT
 * wide and short: low Vsg at the transfer peak keeps n4 down
