@@ -53,6 +53,10 @@ iload VOUT 0 {iload}
 .ic v(VOUT)={vstart} v(TAP)={vstart/3} v(TAPT)={vstart/3}
 .ic v(n1)={vdd+0.25*(vstart-2*vdd)} v(n2)={vdd+0.5*(vstart-2*vdd)}
 .ic v(n3)={vdd+0.75*(vstart-2*vdd)} v(n4)={vstart-vdd}
+* switch gates as the plates-low state leaves them, each at the node after it: with the turn-off
+* kicks the operating point failed at ss_cold without them (VOUT started at -0.63 V)
+.ic v(xcore.xpump.g1)={vdd+0.5*(vstart-2*vdd)} v(xcore.xpump.g2)={vdd+0.75*(vstart-2*vdd)}
+.ic v(xcore.xpump.g3)={vstart-vdd}
 
 .save v(vdd) v(VOUT)
 .save v(n1) v(n2) v(n3) v(n4)

@@ -34,6 +34,9 @@ vhold VOUT 0 {vhold}
 * VDD less a threshold, where the start-up diodes hold them
 .ic v(n1)={max(vdd+0.25*(vhold-2*vdd), vdd-0.5)} v(n2)={max(vdd+0.5*(vhold-2*vdd), vdd-0.5)}
 .ic v(n3)={max(vdd+0.75*(vhold-2*vdd), vdd-0.5)} v(n4)={max(vhold-vdd, vdd-0.5)}
+* switch gates each at the node after it, as the plates-low state leaves them (turn-off kicks)
+.ic v(xcore.xpump.g1)={max(vdd+0.5*(vhold-2*vdd), vdd-0.5)} v(xcore.xpump.g2)={max(vdd+0.75*(vhold-2*vdd), vdd-0.5)}
+.ic v(xcore.xpump.g3)={max(vhold-vdd, vdd-0.5)}
 
 .save i(vhold) i(vdiv)
 * 100 aF on every node, as in the core bench
