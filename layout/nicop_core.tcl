@@ -261,6 +261,32 @@ for {set s 0} {$s < 4} {incr s} {
     via $x $t 5 6
 }
 
+# turn-off kick capacitor of stage s, right of the gate inverter
+# The top plate goes down to the switch gate's Metal3 wire, extended past the substrate tie. The
+# bottom plate leaves on Metal5 to a Metal4 drop from the logic row, x + 32. Stage 3's capacitor
+# lies over the output diode, which has no Metal5 there.
+proc kick {s} {
+    global pitch cy logic_y
+    set x [expr {$s * $pitch}]
+    set y [expr {$cy + 1.4}]
+    set xv [expr {$x + 22.0}]
+    set xc [expr {$x + 27.0}]
+    set xk [expr {$x + 32.0}]
+    cap kc$s $xc $y 5
+
+    # top plate
+    hwire m3 $y [col in$s 0] $xv
+    via $xv $y 3 6
+    rect m6 [expr {$xv - 1.2}] [expr {$y - 1.2}] $xc [expr {$y + 1.2}]
+
+    # bottom plate
+    rect m5 [expr {$xc + 2.5}] [expr {$y - 0.5}] [expr {$xk + 0.5}] [expr {$y + 0.5}]
+    via $xk $y 4 5
+    vwire m4 $xk $y $logic_y
+}
+
+for {set s 1} {$s < 4} {incr s} { kick $s }
+
 # stage 0 input and inverter source
 via 1.8 [expr {$cy - 0.45}] 3 4
 vwire m4 1.8 [expr {$cy - 0.45}] $vdd_rail
@@ -641,8 +667,8 @@ proc channel {n} {
 
 # one net on track k of channel n (1 below the cells, 2 above)
 # Ends: cell.pin from the row, ft:cell through a fill cell, ff:cell.port from a flip-flop,
-# lo:name and hi:name from a delay resistor, drv:x from a driver input up to y = 199,
-# vdd:x from the cells' VDD rail, edge: the left edge of the macro.
+# lo:name and hi:name from a delay resistor, drv:x from a driver input or a kick capacitor up to
+# y = 199, vdd:x from the cells' VDD rail, edge: the left edge of the macro.
 proc route {net n k ends} {
     lassign [set ::ch$n] y0 dy
     set t [expr {$y0 + $k * $dy}]
@@ -717,8 +743,8 @@ foreach {name type} {
     xckn inv_1  xckp inv_1  xckd inv_1  xgate nor2_1  xgn inv_1  xenn inv_1  xenbuf inv_1
     xcntrst nor2_1  xcntr inv_1  xrund nor2_1  xft fill_1  xreg and2_2  xenb inv_2  xccgate inv_1
     xp1low nor2_1  xp1buf buf_1  xp2low nor2_1  xp2buf buf_1
-    xa1n nand3_1  xa1 inv_1  xd1drv inv_1  xx1 inv_1  xg1l inv_2  xx3 nand2_1
-    xa2n nand3_1  xa2 inv_1  xd2drv inv_1  xx2 inv_1  xx4 nand2_1
+    xa1n nand3_1  xa1 inv_1  xd1drv inv_1  xx1 inv_1  xg1l inv_2  xx3 nand2_1  xk1 inv_1  xk3 nand2_1
+    xa2n nand3_1  xa2 inv_1  xd2drv inv_1  xx2 inv_1  xx4 nand2_1  xk2 inv_1
 } { std $name sg13g2_$type }
 set row1_end $rowx
 
@@ -731,29 +757,33 @@ route CK 1 0 {edge xckn.A}
 route g 1 0 {xgate.Yd xgn.A xa1n.A}
 route x3 1 0 {xx3.Y drv:168.0}
 route EN 1 1 {edge xenn.A xenb.A xccgate.A}
-route a1 1 1 {xa1.Y xx1.A xg1l.A xx3.A}
+route a1 1 1 {xa1.Y xx1.A xg1l.A xx3.A xk1.A xk3.A}
 route x4 1 1 {xx4.Y drv:230.0}
 route CMP 1 2 {edge xrund.A xreg.B}
 route F3 1 2 "xp1low.B drv:[col xp3 1]"
 route REG 1 3 {edge xreg.X}
 route ENB 1 3 {xenb.Y drv:228.5}
 route x1 1 4 {drv:44.0 xx1.Y}
-route a2 1 4 {xa2.Y xx2.A xx4.A}
+route a2 1 4 {xa2.Y xx2.A xx4.A xk2.A}
 route G1L 1 5 "drv:[expr {$pitch + 18.6}] xg1l.Y"
+route K3 1 5 "xk3.Y drv:[expr {3 * $pitch + 32.0}]"
 route F1 1 6 "drv:[col xp1 1] xp1low.A"
+route K2 1 6 "xk2.Y drv:[expr {2 * $pitch + 32.0}]"
 route F2 1 7 "drv:[col xp2 1] xp2low.A"
 route x2 1 8 {drv:106.0 xx2.Y}
 route g_n 1 9 {xgn.Y xa2n.A}
 route cnt_rb 1 10 {xcntrst.Yd xcntr.A}
 route run_d 1 10 {xrund.Yd ft:xft}
 route F4 1 10 "xp2low.B drv:[col xp4 1]"
+# every track is taken between x = 105 and 124, so K1 runs under the cells' VSS rail
+route K1 1 11 "drv:[expr {$pitch + 32.0}] xk1.Y"
 
 # channel 2: flip-flops, delays and the rest
 route b0_n 2 0 {ff:xb0.D ff:xb0.QN ff:xb1.C}
 route b2_n 2 0 {ff:xb2.D ff:xb2.QN ff:xb3.C}
 route VDD 2 0 {vdd:99.3 ff:xrdy.D}
 route en_n 2 0 {ff:xrdy.R ff:xrun.R xenn.Y xenbuf.A xcntrst.A}
-route a1_d 2 0 {hi:d1 xx3.B}
+route a1_d 2 0 {hi:d1 xx3.B xk3.B}
 route b1_n 2 1 {ff:xb1.D ff:xb1.QN ff:xb2.C}
 route b3_n 2 1 {ff:xb3.D ff:xb3.QN ff:xrdy.C}
 route en_int 2 1 {ff:xrdy.RB ff:xrun.RB xenbuf.Y}
