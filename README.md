@@ -99,7 +99,8 @@ differ, and the crossings of the ranges (regulated rows met at all four).
 layout/nicop_core.tcl draws nicop_core on the kit's device generators, with the kit's standard
 cells read from its GDS: four columns of one pump stage each (reservoir MIMs, stage capacitor with
 its plate driver beside it, the switch well with its start-up diode and gate inverter on the
-output-side node), a Metal5 node channel, and the logic row on top. It is 251.5 x 228.7 um.
+output-side node, and in stages 1 to 3 a 5 um turn-off kick MIM right of the inverter), a Metal5
+node channel, and the logic row on top. It is 251.5 x 228.7 um.
 
 ![nicop_core](doc/nicop_core.png)
 

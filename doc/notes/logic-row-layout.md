@@ -33,6 +33,18 @@ configuration outside the project) was DRC clean and matched nicop_dffr. `make r
 farthest N+ 7.7 um from a substrate tie and no wide-line space under its limit. The core bench
 was not run on this layout.
 
+**Kick cells and capacitors.** The three turn-off kick cells came later. xk1 and xk3 sit right
+after xx3, so the a1 track only grows by two pins, and xk2 sits at the row's right end. Every
+track of the lower channel is taken between x = 105 and 124 um, so K1 runs on a twelfth track
+under the cells' VSS rail. Each 5 x 5 um kick MIM sits right of its stage's gate inverter. Its
+top plate is taken down by a via stack to the switch gate's Metal3 wire, and its bottom plate
+goes on Metal5 to a Metal4 drop from the channel at x + 32 um. Stage 3's capacitor lies over the
+output diode, and the extraction gives K3 1.1 fF to VOUT there. Checked on the layout of commit
+121f8cc with `signoff run signoff/nicop_core.toml --only drc,lvs,pex`: DRC has no error, LVS
+matches, and the extraction gives nicop_core.wiring_fF = 1376.4 with each kick capacitor's top
+plate on its switch gate. `make rules` still finds the farthest N+ 7.7 um from a tie and no
+wide-line space under its limit. No bench was run on this layout.
+
 **Size.** The macro is 251.5 x 228.7 um (57,518 um2), against 251.5 x 199 um (50,086 um2)
 before the row. The logic takes the top 29.7 um over the whole width, though the cells use only
 x = 100 to 150 um and the flip-flops and delays x = 14 to 195 um.
