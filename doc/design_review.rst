@@ -242,3 +242,81 @@ Review of the first circuit
        first REG rise, atest 7.5 us), the core bench once a corner in its own configuration.
      - CPU budget note
      - See the CPU budget note for each bench's CPU time and the CI wall time.
+
+Review of the turn-off kick (plan, before it was built)
+--------------------------------------------------------
+
+The change of C3 was reviewed once on its plan, by reading the specification and the plan and
+running a pump deck written from the plan's text (not the project's netlist; ideal pre-driver
+pulses, wells as plain capacitors). Its figures are that deck's, at ss, 1.08 V and -40 C, and
+the results column gives the project's own runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 6 22 20 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - K1
+     - A kick sensed from the plate comes at the plate's mid-fall, after switch k has begun to
+       run backwards (switch 2 still lost 251 fC a cycle there); a copy of the pre-driver gave
+       3.31 V against 3.16 V.
+     - high
+     - The kick is a copy of the pre-driver (x1, x2, x3).
+     - core.vout_5u, locked row vopen
+     - See the CI run in the README: vopen at every corner, extracted. Single runs before it:
+       3.020 V at ss_cold and 3.005 V at ss_hot, extracted (2.155 and 2.771 V before).
+   * - K2
+     - The node limit of 3.3 V cannot be judged on the always-clocked core (node 4 at 4.4 V at
+       ff_cold there, with or without the kick).
+     - medium
+     - Judged where the specification sets it, in regulation: reg.vnode_max at every corner.
+       The core bench's vnode4_max is printed only.
+     - reg.vnode_max, locked row vnode_max
+     - 3.212 V at ff_cold, schematic, single run (3.216 V extracted before the kick).
+   * - K3
+     - A kicked gate held up while the next node falls rises above its well (0.78 V in the
+       deck against 0.51 V without), a junction to the substrate that the MOS model does not
+       carry.
+     - medium
+     - Measured: the core bench prints the largest source-to-well and gate-to-well forward bias.
+     - core.fwd_bias_max (printed, no row)
+     - 0.633 V at ss_cold extracted with the kick (0.795 V schematic before it). Not a row.
+   * - K4
+     - A larger kick capacitor moves more charge back down the chain: 3.21 V at 5 um, 3.16 V at
+       7 um, 2.89 V at 14 um.
+     - medium
+     - 5 um MIMs.
+     - the netlist's size and its reason
+     - In place.
+   * - K5
+     - A shorter non-overlap gap gains nothing (3.156 V against 3.164 V) and lets switch 0 run
+       backwards.
+     - low
+     - Not taken.
+     - none
+     - Not taken.
+   * - K6
+     - G1L grounds switch 1's gate inverter while node 1 is still below node 2, a backward
+       spike of 190 uA. It is in the design before the kick.
+     - low
+     - None yet: G1L keeps its timing. The kick's falling edge adds to it.
+     - none
+     - Open, not run on the project's netlist.
+   * - K7
+     - The kick drivers draw from VDD without a charge-control PMOS (peak at ff 1.10 to 1.21 mA
+       in the deck).
+     - low
+     - Kept: each moves about 50 fC an edge against 2.4 pC for a plate.
+     - reg.ipeak_ma, locked row ipeak
+     - See the CI run in the README.
+   * - K8
+     - Start-up from 0 V and the MIMs' bottom plates.
+     - low
+     - None needed: the deck reached 2.40 V in 8.9 us from 0 V with the kick, never without.
+     - reg.t_start_us, locked row startup
+     - 7.85 us at ss_cold, schematic, single run.
