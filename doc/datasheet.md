@@ -7,6 +7,11 @@ every plate edge and so keeps the supply's current spikes small beside the synth
 comparator watches VOUT through a 3:1 divider and stops the pump clock when VOUT/3 reaches VREF
 (skip mode).
 
+Each switch's gate is driven by a small inverter between the neighbouring stage nodes. Switches 1
+to 3 also get a turn-off kick, a copy of their plate's pre-driver coupled onto the gate through a
+5 um MIM, so that they are off before the next plate rises even at the slow corner, where the
+node-to-node difference that drives the inverter sits at the hv PMOS threshold.
+
 Every figure below names its run and says whether it comes from the schematic or from the
 extracted core (the pump core with its clock buffers, capacitance only, with the dividers,
 comparator and test mux as schematic).
@@ -123,6 +128,9 @@ EN is high. Its on-resistance, about 0.85 of the plate driver's at every corner,
 stage capacitor set the plate's edge (6 to 9 ns at tt), so the charge for every edge is drawn from
 the supply over several nanoseconds instead of in one spike. To see what it buys, we ran the pump
 core with its charge control present and shorted, at the three loads of the reference paper.
+
+These runs, and the start-up plot above, were made before the switches got their turn-off kick
+(plots committed in 6995360), and have not been repeated on the present core.
 
 **Conditions.** The pump core with its clock buffers, extracted, at tt (1.2 V, 27 C), clocked at
 20 MHz without a stop (CMP held low, EN high). VOUT carries the core's own 40 pF reservoir, 20 pF
