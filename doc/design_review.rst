@@ -209,9 +209,11 @@ Review of the first circuit
        waits until the whole specification is built and gets one reviewer first; the layout
        script keeps one more device a stage a small change (the stage procedure).
      - core.vout_5u on the extracted core, locked row vopen
-     - Open. vopen 2.155 V at ss_cold on the extracted core; in the CI run the regulated macro
-       at ss_cold loses regulation after its first burst (design note on the regulation at
-       ss_cold), so out_min, ipeak, ripple and function at ss_cold are in signoff/pending too.
+     - Fixed by the turn-off kick (design note on the turn-off kick; its review is the last
+       table). Before it, vopen read 2.155 V at ss_cold on the extracted core and the regulated
+       macro lost regulation there after its first burst. With it, single runs on the extracted
+       core gave vopen 3.020 V at ss_cold and 3.005 V at ss_hot, and reg at ss_cold 2.456 V
+       lowest with three whole bursts; the README's CI run gives every corner.
    * - C4
      - The plate PMOS, not the charge-control PMOS, set each plate's edge, so the technique was
        nominal.

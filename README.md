@@ -88,9 +88,8 @@ schematic with estimated wire loads. Worst over the five corners unless stated.
 Four planted faults, each a patch applied to a copy, are caught: a 2 % ratio slip in the test
 divider fails atest at every corner, switch wells tied to their input node fail LVS, the
 sequencer's window bounds swapped fail seq_bench, and stage 2's capacitor drawn at a quarter of its
-area (moving the model's Voc and Rout) leaves the macro short of regulation at tt, so function_tt
-misses (1.935 V in a single reg run with the patch; the CI run that confirms it is named in the
-results below). `make test` writes each configuration's whole
+area (moving the model's Voc and Rout) leaves the unregulated output short at the slow corner, so
+vopen misses (2.564 V at ss_cold in a single core run with the patch). `make test` writes each configuration's whole
 table to build/signoff/NAME/spec/table.md. The design notes give the schematic figures where they
 differ, and the crossings of the ranges (regulated rows met at all four).
 

@@ -131,5 +131,12 @@ when REG never rises: the instants that such a pump never reaches start at -1 an
 the bench's may_fail, and a macro that never regulates prints its mean VOUT over the run's last
 3 us as vout_avg, the output it gives at 5 uA unregulated. With the patch on a scratch copy, one
 reg run at tt (extracted core, 2026-12-26) printed vout_avg = 1.935 V and no ngspice error, so
-function_tt misses on a value; the clean deck's figures at tt were unchanged (vout_avg 2.488 V,
+function_tt missed on a value; the clean deck's figures at tt were unchanged (vout_avg 2.488 V,
 start-up 6.358 us, ripple 78.2 mV, ipeak 1.004 mA).
+
+The switches' turn-off kick (design note on the turn-off kick) then made the pump stronger: with
+the kick and the patch, the core bench reads vopen 2.848 V at tt and 2.564 V at ss_cold
+(extracted, single runs, 2026-12-26). At tt its output at 5 uA now lies above the 2.5 V
+regulation threshold, so function_tt can no longer be counted on to catch it. Since vopen is now met at every corner without the
+fault, the fault went back to vopen in signoff/nicop_core.toml, where the core bench runs once a
+corner.

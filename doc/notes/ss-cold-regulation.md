@@ -24,3 +24,8 @@ rows on a deterministic run that happens to land on the good side. The fix is th
 vopen waits for: a switch turn-off driven by the clock rather than by node differences, and a
 longer F4 pulse at the slow corners. It is now needed for the regulated rows as well, so it comes
 next.
+
+**Resolved by the turn-off kick.** With the kick on switches 1 to 3 (design note on the turn-off
+kick) the extracted pump at ss_cold no longer collapses: vopen reads 3.020 V there, and the
+regulated macro keeps regulating, with three whole bursts in the 5 uA window and 2.456 V lowest
+(single runs on the extracted core, 2026-12-26; the README's CI run gives every corner).

@@ -51,7 +51,8 @@ threshold under body bias. Widening the pull-ups (attempt 5) or the pull-downs (
 help. What it needs is a turn-off that does not depend on node differences: a pull-up driven by a
 clock edge through a small capacitor (level-shifted from the pre-drivers, which lead each plate),
 so that each switch is off before its plate starts to fall and before the next plate rises. That
-is the next design step; vopen stays in signoff/pending until then.
+was the next design step, taken later as a kick from a copy of the pre-driver through a small
+MIM onto the gate (design note on the turn-off kick).
 
 **On the drawn core.** The first run of signoff/nicop_core.toml (core extracted, compact logic,
 resized charge control, wells' PNPs from the drawing) read vopen as 3.154 V at tt, 3.539 V at
