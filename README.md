@@ -8,14 +8,14 @@ A comparator on a 3:1 divider stops the pump clock when VOUT/3 reaches VREF (ski
 raises REG. A test mode runs the pump from a tester clock and brings VOUT/3 out on ATEST.
 
 Status: the whole circuit on transistors, with the pump core and its clock buffers drawn in
-Magic (DRC clean, LVS matched) and simulated extracted in every bench of the macro. It regulates at
-four of the five corners, in the mismatch samples and at the four crossings of the ranges. At
-ss_cold the extracted pump starts but loses regulation after its first burst, and its unregulated
-output (vopen) is short there: the pump's switches lose their gate drive at the slow corner, which
-the next pump change addresses. The real-number model (model/nicop.sv) follows the transistors'
-start-up at every corner, and the self-test sequencer (rtl/nicop_seq.sv) passes its bench around the
-model, its reset test and the kit's stock flow. The datasheet is doc/datasheet.md. Every limit
-that is not met stands in `signoff/pending`, which CI prints.
+Magic (DRC clean, LVS matched) and simulated extracted in every bench of the macro. Switches 1 to 3
+of the pump get a turn-off kick from a copy of their plate's pre-driver, so the pump keeps its
+switches off at the slow corner; the macro regulates at all five corners and in the mismatch
+samples, and its unregulated output (vopen) meets the specification at every corner. The
+real-number model (model/nicop.sv) follows the transistors' start-up at every corner, and the
+self-test sequencer (rtl/nicop_seq.sv) passes its bench around the model, its reset test and the
+kit's stock flow. The datasheet is doc/datasheet.md. Every limit that is not met stands in
+`signoff/pending`, which CI prints.
 
 ## Block diagram
 
@@ -38,9 +38,9 @@ TCLK ─┼──┤ tmux: TG  ├────►│ clkbuf: ready counter,   �
 | nicop | spice/nicop.spice | top level: instances and estimated wire loads of the undrawn blocks |
 | nicop_tmux | spice/nicop_tmux.spice | clock select (CLK or TCLK by TM) gated by EN; TG from the test tap to ATEST |
 | nicop_core | spice/nicop_core.spice, layout/nicop_core.tcl | clkbuf and pump, drawn; its pump nodes N1 to N4 are ports |
-| nicop_clkbuf | spice/nicop_clkbuf.spice | 16-cycle ready counter, RUN gate, non-overlap phases, rising-edge stagger, four plate drivers each drawing from VDD through its charge-control PMOS, and G1L (a copy of F1's pre-driver that grounds switch 1's gate inverter) |
+| nicop_clkbuf | spice/nicop_clkbuf.spice | 16-cycle ready counter, RUN gate, non-overlap phases, rising-edge stagger, four plate drivers each drawing from VDD through its charge-control PMOS, G1L (a copy of F1's pre-driver that grounds switch 1's gate inverter), and K1 to K3 (copies of the pre-drivers of F1 to F3, the switches' turn-off kicks) |
 | nicop_dffr | spice/nicop_dffr.spice | static 20-transistor flip-flop with reset, six in the clock buffer |
-| nicop_pump | spice/nicop_pump.spice | four 2 pF MIM stages, hv PMOS switches with start-up diodes and gate inverters (switch 1's grounded on G1L), output diode, 40 pF reservoir in eight MIMs, VOUT discharge |
+| nicop_pump | spice/nicop_pump.spice | four 2 pF MIM stages, hv PMOS switches with start-up diodes and gate inverters (switch 1's grounded on G1L), a 5 um kick MIM from K1 to K3 onto the gates of switches 1 to 3, output diode, 40 pF reservoir in eight MIMs, VOUT discharge |
 | nicop_wells | spice/nicop_wells.spice | the vertical PNP of each switch well and of the output diode's well, sized from the drawing; it sits beside the core on N1 to N4, since no extraction draws it |
 | nicop_div | spice/nicop_div.spice | 3:1 rhigh divider with speed-up MIM (two instances: regulation and test) |
 | nicop_cmp | spice/nicop_cmp.spice | continuous-time comparator, folded input stage, hysteresis below VREF, own bias, VREF pull-down |

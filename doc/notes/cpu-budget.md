@@ -19,6 +19,13 @@ Measured one at a time on the schematic at tt, before they were combined.
 | the core bench in its own configuration, once a corner, not with the macro's rows | whole CI | 5 runs in nicop.toml | 5 runs in nicop_core.toml |
 | a looser solver (reltol 3e-4) | short trials, earlier session | | not taken: the core and atest benches stopped on 'timestep too small' |
 
+The switches' turn-off kick was measured before it was taken: the reg bench at tt (its run at
+5 uA and its run at 10 uA, extracted core, `signoff sim ... --samples 0` under /usr/bin/time, both
+versions side by side with nothing else running) took 1,162 CPU s before the kick (commit
+73b28c9) and 1,187 s with it (commit 8a92081), 2 % more. The kicked pump starts
+0.5 us sooner at tt, so each run is shorter, but the three extra cells and their edges cost more a
+time point.
+
 ## Each bench in a whole run
 
 The CI run of commit 15fc697 (`.ci/run` on a clean clone with an empty HOME, eight cores, nothing
