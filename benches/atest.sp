@@ -53,9 +53,6 @@ catest ATEST 0 20p
 .ic v(VOUT)={vstart} v(ATEST)={vatest0} v(xdut.TAPT)={vatest0} v(xdut.TAP)={vstart/3}
 .ic v(xdut.n1)={vdd-0.33} v(xdut.n2)={vdd+0.6}
 .ic v(xdut.n3)={vdd+0.33} v(xdut.n4)={vstart-0.6}
-* switch gates as the plates-low state leaves them, each at the node after it: with the turn-off
-* kicks the operating point failed at ss_cold without them (VOUT started at -0.63 V)
-.ic v(xdut.xcore.xpump.g1)={vdd+0.6} v(xdut.xcore.xpump.g2)={vdd+0.33} v(xdut.xcore.xpump.g3)={vstart-0.6}
 
 .save v(VOUT) v(ATEST) v(REG)
 * 100 aF on every node: without it the kit's pnpMPA stalls the step at a clock edge

@@ -44,10 +44,6 @@ catest ATEST 0 20p
 .ic v(VOUT)={vstart} v(xdut.TAP)={vref} v(xdut.TAPT)={vref}
 .ic v(xdut.n1)={vdd+0.25*(vstart-2*vdd)} v(xdut.n2)={vdd+0.5*(vstart-2*vdd)}
 .ic v(xdut.n3)={vdd+0.75*(vstart-2*vdd)} v(xdut.n4)={vstart-vdd}
-* switch gates as the plates-low state leaves them, each at the node after it: with the turn-off
-* kicks the operating point failed at ss_cold without them (VOUT started at -0.63 V)
-.ic v(xdut.xcore.xpump.g1)={vdd+0.5*(vstart-2*vdd)} v(xdut.xcore.xpump.g2)={vdd+0.75*(vstart-2*vdd)}
-.ic v(xdut.xcore.xpump.g3)={vstart-vdd}
 * 100 aF on every node: without it the kit's pnpMPA stalls the step at a clock edge
 .option cshunt=1e-16
 

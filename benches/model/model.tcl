@@ -41,6 +41,14 @@ proc deck {name fragment params {top ""}} {
     dict for {key value} $params {
         lappend lines ".param $key=$value"
     }
+    # the extracted core names the switch gates by their labels (xpump_g1), the schematic by
+    # its hierarchy (xpump.g1); signoff maps probe names only in its own decks
+    set netlist [open $env(SIGNOFF_NETLIST)]
+    set cells [read $netlist]
+    close $netlist
+    if {[regexp {\mxpump_g1\M} $cells]} {
+        set body [string map {xcore.xpump.g xcore.xpump_g} $body]
+    }
     lappend lines [join [lrange [split $body \n] 1 end] \n] ".end"
     set path [file join $work $name.sp]
     set channel [open $path w]
