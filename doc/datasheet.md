@@ -35,11 +35,11 @@ whose spacing follows the load, which keeps the supply current low at light load
 (`signoff sim signoff/nicop.toml reg --corner tt --at iload=5u`, the reg run of
 `make datasheet`). The dashed lines are the 2.40 V and 2.60 V limits.*
 
-In that run the pump waits out the ready count, VOUT first reaches 2.40 V 6.36 us after EN, and
-REG first rises 6.76 us after EN, which is 135 cycles of the 20 MHz clock. After start-up VOUT
-stays between 2.449 and 2.532 V. Over the three whole burst periods from the first REG rise at
-5 uA the ripple is 78.2 mV, the mean supply current 75.9 uA and the peak 1.005 mA. Each
-burst stops near 2.52 V, a few plate steps past the comparator's threshold, and the next starts
+In that run the pump waits out the ready count, VOUT first reaches 2.40 V 5.85 us after EN, and
+REG first rises 6.21 us after EN, which is 124 cycles of the 20 MHz clock. After start-up VOUT
+stays between 2.449 and 2.534 V. Over the three whole burst periods from the first REG rise at
+5 uA the ripple is 81.0 mV, the mean supply current 76.4 uA and the peak 0.918 mA. Each
+burst stops near 2.53 V, a few plate steps past the comparator's threshold, and the next starts
 near 2.45 V:
 
 ![Regulation](datasheet_regulation.png)
@@ -129,8 +129,8 @@ stage capacitor set the plate's edge (6 to 9 ns at tt), so the charge for every 
 the supply over several nanoseconds instead of in one spike. To see what it buys, we ran the pump
 core with its charge control present and shorted, at the three loads of the reference paper.
 
-These runs, and the start-up plot above, were made before the switches got their turn-off kick
-(plots committed in 6995360), and have not been repeated on the present core.
+These runs, and the start-up and regulation plots above, were made by `make datasheet` on commit
+45c0eee, whose circuit is the present one with the switches' turn-off kick.
 
 **Conditions.** The pump core with its clock buffers, extracted, at tt (1.2 V, 27 C), clocked at
 20 MHz without a stop (CMP held low, EN high). VOUT carries the core's own 40 pF reservoir, 20 pF
@@ -144,16 +144,17 @@ charge-control node to VDD in the drawn core, which is then extracted again.
 The edge energy is the energy drawn from VDD over the window divided by its 80 clock edges. The
 slope is the mean VOUT over the second microsecond of the window less that over the first. With
 the output's time constant of about 4.4 us near these voltages, a slope of 3 mV/us leaves about
-13 mV to settle (design note on the datasheet's runs).
+13 mV to settle (design note on the datasheet's runs). With the kick the pump settles higher than
+the runs' start, so they still rise 5 to 8.5 mV/us at the end, which leaves 20 to 40 mV to settle.
 
 | load | charge control | VOUT | slope | supply current | edge energy | peak supply current | node 4 peak |
 |---|---|---|---|---|---|---|---|
-| none | present | 3.804 V | +3.1 mV/us | 82.0 uA | 2.46 pJ | 0.711 mA | 4.16 V |
-| none | shorted | 3.805 V | +3.5 mV/us | 81.0 uA | 2.43 pJ | 1.711 mA | 4.14 V |
-| 40 MOhm | present | 3.793 V | +2.6 mV/us | 82.3 uA | 2.47 pJ | 0.711 mA | 4.16 V |
-| 40 MOhm | shorted | 3.795 V | +3.1 mV/us | 81.2 uA | 2.44 pJ | 1.711 mA | 4.14 V |
-| 10 MOhm | present | 3.764 V | +2.0 mV/us | 83.2 uA | 2.50 pJ | 0.711 mA | 4.15 V |
-| 10 MOhm | shorted | 3.768 V | +3.0 mV/us | 82.2 uA | 2.47 pJ | 1.711 mA | 4.13 V |
+| none | present | 3.821 V | +8.2 mV/us | 108.0 uA | 3.24 pJ | 0.927 mA | 4.26 V |
+| none | shorted | 3.822 V | +8.5 mV/us | 106.3 uA | 3.19 pJ | 2.252 mA | 4.27 V |
+| 40 MOhm | present | 3.814 V | +5.6 mV/us | 108.8 uA | 3.26 pJ | 0.927 mA | 4.26 V |
+| 40 MOhm | shorted | 3.811 V | +7.5 mV/us | 105.3 uA | 3.16 pJ | 2.254 mA | 4.27 V |
+| 10 MOhm | present | 3.799 V | +7.2 mV/us | 103.6 uA | 3.11 pJ | 0.927 mA | 4.25 V |
+| 10 MOhm | shorted | 3.794 V | +5.1 mV/us | 104.7 uA | 3.14 pJ | 2.249 mA | 4.27 V |
 
 *Extracted core at tt, `make datasheet` (signoff sim sweeps/datasheet.toml chargecontrol
 --at rload=..., in the project and in its patched copy).*
@@ -164,23 +165,23 @@ control is there, so the pump moves the same charge. Charging a capacitor throug
 draws the same charge, and so the same energy, from the supply whatever the resistor is. Only
 the place where the energy is lost moves, into the charge-control PMOS in place of the plate
 PMOS. What the resistor does change is how fast the charge is drawn, and so the spike that the
-synthesizer sees. The shorted version draws about 1 % less energy an edge, a difference we have
-not split up further.
+synthesizer sees. The two versions' edge energies differ by up to 3 %, in either direction, which is
+within what the runs' unfinished settling leaves open.
 
 On the schematic the same pair at 10 MOhm gives:
 
 | load | charge control | VOUT | slope | supply current | edge energy | peak supply current | node 4 peak |
 |---|---|---|---|---|---|---|---|
-| 10 MOhm | present | 3.627 V | +1.9 mV/us | 74.1 uA | 2.22 pJ | 0.545 mA | 4.03 V |
-| 10 MOhm | shorted | 3.632 V | +3.4 mV/us | 72.4 uA | 2.17 pJ | 1.926 mA | 4.00 V |
+| 10 MOhm | present | 3.782 V | +5.1 mV/us | 89.4 uA | 2.68 pJ | 0.726 mA | 4.20 V |
+| 10 MOhm | shorted | 3.796 V | +10.3 mV/us | 87.0 uA | 2.61 pJ | 2.397 mA | 4.28 V |
 
 *Schematic at tt, `make datasheet` (the same bench with `--schematic`, VOUT started from
 3.68 V behind 80 kOhm).*
 
-The schematic core settles about 0.13 V lower than the extracted one and draws 10 % less energy
-an edge, and there the charge control cuts the peak by a factor of 3.5. Its runs start lower,
-since a start above where the pump settles only falls at the load's own rate. Why the extracted
-core gives the higher output has not been traced.
+The schematic core now settles close to the extracted one (3.78 against 3.80 V at 10 MOhm; the
+gap was 0.13 V before the turn-off kick, and neither gap has been traced) and draws 14 % less
+energy an edge, and there the charge control cuts the peak by a factor of 3.3. Its runs still
+start from 3.68 V behind 80 kOhm.
 
 ![Supply current at the clock edges](datasheet_edge_current.png)
 
@@ -188,13 +189,11 @@ core gives the higher output has not been traced.
 and shorted (the 10 MOhm pair of the table above).*
 
 The plot also shows where each peak lies. With the charge control shorted, the highest peaks are
-the two rising plate edges of each period (1.39 and 1.61 mA on the plot's 0.1 ns grid, 1.71 mA
-from the simulator's own points). With it present, the rising plate edges stay at 0.48 and
-0.54 mA, and the highest peak of the table, 0.69 to 0.71 mA, is a narrow spike at the falling
-clock edge, where one phase's plates fall and no plate rises. The charge control does not reach
-that spike, and the shorted version shows it too, at 0.49 mA. What draws it has not been split
-up in these runs. The edge readings come from the plotted waveforms with the 40 periods folded onto
-one (a scratch reading, not a script of the project).
+the rising plate edges (2.25 mA in the table, from the simulator's own points). With it present,
+the rising plate edges stay near 0.5 mA, and the highest peaks, 0.93 mA in the table, are narrow
+spikes at the start of each clock edge, before any plate moves. The charge control does not reach
+them, and the shorted version shows them too. What draws them has not been split up in these
+runs; the plot is read by eye.
 
 Note that in these runs VOUT and node 4 are far above anything the regulated macro sees (node 4
 peaks at 3.16 V in the reg run at tt), because the comparison runs the pump open loop, as the

@@ -64,3 +64,11 @@ the last digit.
 
 `make sim` at tt (both reg runs, 5 and 10 uA, at once, then the plot) took 1,180 s of CPU and
 633 s of wall time, and drew build/sim/startup_tt.png from the 5 uA run.
+
+## Again with the turn-off kick
+
+`make datasheet` ran again on commit 45c0eee, niced beside a CI run, three runs at a time. User CPU
+a run: 238 to 263 s for the extracted comparison runs, 173 and 184 s for the schematic pair, and
+563 s for the reg run at tt. The kicked pump settles higher than the runs' start (3.82 V behind
+80 kOhm), so they end rising 5 to 8.5 mV/us, where the first runs rose 2 to 3.5 mV/us. The
+schematic and extracted cores now settle within 0.02 V of each other at 10 MOhm.
