@@ -213,7 +213,9 @@ Review of the first circuit
        table). Before it, vopen read 2.155 V at ss_cold on the extracted core and the regulated
        macro lost regulation there after its first burst. With it, single runs on the extracted
        core gave vopen 3.020 V at ss_cold and 3.005 V at ss_hot, and reg at ss_cold 2.456 V
-       lowest with three whole bursts; the README's CI run gives every corner.
+       lowest with three whole bursts. In the CI run of 08a8e22 every regulated row is met at
+       all five corners and in the ten mismatch samples, with no stopped run; vopen is met at
+       four corners and its ff_cold run stopped (a 'tool:' row).
    * - C4
      - The plate PMOS, not the charge-control PMOS, set each plate's edge, so the technique was
        nominal.
@@ -234,8 +236,9 @@ Review of the first circuit
        128.48 um2 and 46.8 um for the output diode) and the drawn p+ source as its emitter.
      - the final CI run's stopped runs
      - One stop in the CI run's 71 runs: reg at tt, sample 2, at 11.18 us, reported at the PNP
-       of switch 0's well (four in the first circuit's 76). out_min_mc and out_max_mc keep
-       'tool:' rows for it.
+       of switch 0's well (four in the first circuit's 76). With the turn-off kick (CI run of
+       08a8e22) every reg run finished, and the one stop was the core bench at ff_cold at
+       7.36 us, again at the PNP of switch 0's well; vopen keeps a 'tool:' row for it.
    * - C6
      - CI took 73 minutes for 35,100 CPU s with half the specification built.
      - high
@@ -270,8 +273,10 @@ the results column gives the project's own runs.
      - high
      - The kick is a copy of the pre-driver (x1, x2, x3).
      - core.vout_5u, locked row vopen
-     - See the CI run in the README: vopen at every corner, extracted. Single runs before it:
-       3.020 V at ss_cold and 3.005 V at ss_hot, extracted (2.155 and 2.771 V before).
+     - vopen on the extracted core in the CI run of 08a8e22: 3.020 V at ss_cold, 3.005 V at
+       ss_hot, 3.374 V at tt, 3.666 V at ff_hot (2.155, 2.771, 3.154 and 3.53 V before the kick);
+       the ff_cold run stopped on 'timestep too small' at 7.36 us (a 'tool:' row in
+       signoff/pending).
    * - K2
      - The node limit of 3.3 V cannot be judged on the always-clocked core (node 4 at 4.4 V at
        ff_cold there, with or without the kick).
@@ -279,7 +284,8 @@ the results column gives the project's own runs.
      - Judged where the specification sets it, in regulation: reg.vnode_max at every corner.
        The core bench's vnode4_max is printed only.
      - reg.vnode_max, locked row vnode_max
-     - 3.212 V at ff_cold, schematic, single run (3.216 V extracted before the kick).
+     - 3.212 V at ff_cold, the highest of the five corners, extracted, CI run of 08a8e22
+       (3.216 V before the kick).
    * - K3
      - A kicked gate held up while the next node falls rises above its well (0.78 V in the
        deck against 0.51 V without), a junction to the substrate that the MOS model does not
@@ -287,7 +293,8 @@ the results column gives the project's own runs.
      - medium
      - Measured: the core bench prints the largest source-to-well and gate-to-well forward bias.
      - core.fwd_bias_max (printed, no row)
-     - 0.633 V at ss_cold extracted with the kick (0.795 V schematic before it). Not a row.
+     - 0.53 to 0.63 V over the five corners, extracted, CI run of 08a8e22 (0.795 V at ss_cold on
+       the schematic before the kick). Not a row.
    * - K4
      - A larger kick capacitor moves more charge back down the chain: 3.21 V at 5 um, 3.16 V at
        7 um, 2.89 V at 14 um.
@@ -315,10 +322,12 @@ the results column gives the project's own runs.
      - low
      - Kept: each moves about 50 fC an edge against 2.4 pC for a plate.
      - reg.ipeak_ma, locked row ipeak
-     - See the CI run in the README.
+     - 1.597 mA at ff_cold, the highest of the five corners, and 0.918 mA at tt, extracted, CI
+       run of 08a8e22 (1.375 mA at ff_hot and 1.004 mA at tt before the kick).
    * - K8
      - Start-up from 0 V and the MIMs' bottom plates.
      - low
      - None needed: the deck reached 2.40 V in 8.9 us from 0 V with the kick, never without.
      - reg.t_start_us, locked row startup
-     - 7.85 us at ss_cold, schematic, single run.
+     - 8.00 us at ss_cold, the longest of the five corners, extracted, CI run of 08a8e22
+       (9.25 us at ss_hot the longest before the kick).
