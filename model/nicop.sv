@@ -11,8 +11,8 @@
 
 // The defaults of VOC, ROUT, COUT and RDIVIDER are the model bench's figures at tt (core extracted).
 module nicop #(
-  parameter real    VOC        = 5.963,    // open-circuit voltage of the pump at the corner, V
-  parameter real    ROUT       = 129.6e3,  // output resistance of the pump, Ohm
+  parameter real    VOC        = 5.612,    // open-circuit voltage of the pump at the corner, V
+  parameter real    ROUT       = 112.2e3,  // output resistance of the pump, Ohm
   parameter real    COUT       = 41.09e-12,// capacitance on VOUT inside the macro, F
   parameter real    CLOAD      = 20.0e-12, // capacitance of the load on VOUT, F
   parameter integer READY      = 16,       // ready count, CK cycles after EN

@@ -93,19 +93,18 @@ and C from a charge run, and compares the model's start-up with the macro's on t
 
 | corner | Voc | Rout | C | start-up, transistors | start-up, model | error |
 |---|---|---|---|---|---|---|
-| tt | 5.963 V | 129.6 kOhm | 41.09 pF | 6.358 us | 5.885 us | -7.4 % |
-| ss_cold | 4.328 V | 117.7 kOhm | 37.01 pF | 8.750 us | 8.385 us | -4.2 % |
-| ss_hot | 5.104 V | 156.2 kOhm | 37.03 pF | 9.250 us | 9.085 us | -1.8 % |
-| ff_cold | 7.332 V | 129.7 kOhm | 45.14 pF | 5.043 us | 4.735 us | -6.1 % |
-| ff_hot | current source, 37.0 uA | | 45.17 pF | 5.891 us | 6.135 us | +4.1 % |
+| tt | 5.612 V | 112.2 kOhm | 41.09 pF | 5.845 us | 5.535 us | -5.3 % |
+| ss_cold | 4.724 V | 125.4 kOhm | 37.01 pF | 7.999 us | 7.635 us | -4.6 % |
+| ss_hot | 4.701 V | 117.9 kOhm | 37.04 pF | 7.800 us | 7.385 us | -5.3 % |
+| ff_cold | 6.686 V | 110.3 kOhm | 45.14 pF | 4.792 us | 4.535 us | -5.4 % |
+| ff_hot | 8.358 V | 149.1 kOhm | 45.17 pF | 4.893 us | 4.785 us | -2.2 % |
 
-*Model bench, `signoff sim signoff/nicop.toml model --corner CORNER`, core extracted, the other
-blocks schematic; Voc, Rout and C from the transistors, the start-up of the model from Icarus.*
+*Model bench in the CI run of commit 32b7028, core extracted, the other blocks schematic; Voc,
+Rout and C from the transistors, the start-up of the model from Icarus.*
 
 Voc is the line through the start-up range, so it lies far above what the pump reaches open loop
-(3.15 V at 5 uA at tt): the model serves start-up and regulation, not the unregulated output. At
-ff_hot the pump's current rises with VOUT over the range, so the model takes it as a current
-source (design note on the model).
+(3.37 V at 5 uA at tt): the model serves start-up and regulation, not the unregulated output.
+Its default parameters are the tt row.
 
 ## Ports
 

@@ -14,8 +14,8 @@ load current and, with EN low, the discharge switch drain VOUT.
 
 | parameter | default | meaning |
 |---|---|---|
-| VOC | 5.963 V | open-circuit voltage of the pump alone (dividers excluded) |
-| ROUT | 129.6 kOhm | output resistance of the pump at FCLK |
+| VOC | 5.612 V | open-circuit voltage of the pump alone (dividers excluded) |
+| ROUT | 112.2 kOhm | output resistance of the pump at FCLK |
 | COUT | 41.09 pF | capacitance on VOUT inside the macro |
 | CLOAD | 20 pF | the load's capacitance |
 | READY | 16 | ready count, CK cycles after EN |
@@ -77,11 +77,21 @@ dividers, comparator and test mux schematic. CPU is each ngspice run's user time
 
 | corner | Voc | Rout | C | RDIVIDER | start-up, transistors | start-up, model | error |
 |---|---|---|---|---|---|---|---|
-| tt | 5.963 V | 129.6 kOhm | 41.09 pF | 637.7 kOhm | 6.358 us | 5.885 us | -7.4 % |
-| ss_cold | 4.328 V | 117.7 kOhm | 37.01 pF | 927.4 kOhm | 8.750 us | 8.385 us | -4.2 % |
-| ss_hot | 5.104 V | 156.2 kOhm | 37.03 pF | 664.3 kOhm | 9.250 us | 9.085 us | -1.8 % |
-| ff_cold | 7.332 V | 129.7 kOhm | 45.14 pF | 556.5 kOhm | 5.043 us | 4.735 us | -6.1 % |
-| ff_hot | 372 V (current source, 37.0 uA) | 10 MOhm (floor) | 45.17 pF | 398.6 kOhm | 5.891 us | 6.135 us | +4.1 % |
+| tt | 5.612 V | 112.2 kOhm | 41.09 pF | 637.7 kOhm | 5.845 us | 5.535 us | -5.3 % |
+| ss_cold | 4.724 V | 125.4 kOhm | 37.01 pF | 927.4 kOhm | 7.999 us | 7.635 us | -4.6 % |
+| ss_hot | 4.701 V | 117.9 kOhm | 37.04 pF | 664.3 kOhm | 7.800 us | 7.385 us | -5.3 % |
+| ff_cold | 6.686 V | 110.3 kOhm | 45.14 pF | 556.5 kOhm | 4.792 us | 4.535 us | -5.4 % |
+| ff_hot | 8.358 V | 149.1 kOhm | 45.17 pF | 398.6 kOhm | 4.893 us | 4.785 us | -2.2 % |
+
+These are the figures with the switches' turn-off kick, from the CI run of commit 32b7028 (the
+model bench's command logs). The kicked pump's current falls with VOUT at every corner, ff_hot
+included, so the 10 MOhm floor below no longer acts. The table before the kick, from the CI run of
+ea9ce1d, read at tt Voc 5.963 V, Rout 129.6 kOhm and -7.4 %, and at ff_hot a current source of
+37.0 uA (Voc 372 V behind the 10 MOhm floor) and +4.1 %; the error was within 10 % at every
+corner then too.
+
+CPU time of each run before the kick (the kick's CI run gave 82 to 96 s for a hold run, 4 to
+16 s for the charge run and 334 to 589 s for the start-up run):
 
 | corner | hold_low | hold_high | charge | startup | whole bench |
 |---|---|---|---|---|---|
@@ -96,11 +106,12 @@ while it pumps. A maximum step of 2 ns in place of the regulation bench's 0.5 ns
 (392 s against 378 s at tt in a scratch run, start-up 6.349 us against 6.358 us), since the clock
 edges set the time points, so the deck keeps the regulation bench's settings.
 
-The model is fast at tt, ss_cold, ss_hot and ff_cold. At those corners the pump in its first cycles, while its own
-nodes charge from VDD less a threshold, delivers less than the line through the settled currents.
-At ff_hot the model is slow: the pump's current below 1.2 V is higher than the mean that the model
-takes. The error stays within the specification's 10 % at all five corners, with tt (-7.4 %) the
-closest to it, and the five runs of the bench took 2,705 CPU s in all.
+With the kick the model is fast at all five corners: in its first cycles, while its own nodes
+charge from VDD less a threshold, the pump delivers less than the line through the settled
+currents. The error stays within the specification's 10 % at every corner, with ff_cold
+(-5.4 %) the closest to it. Before the kick the model was fast at four corners and slow at ff_hot
+(the current source above), with tt (-7.4 %) the closest, and the five runs of the bench took
+2,705 CPU s in all.
 
 The bench exceeds the 600 CPU s a corner that we aimed at only at the slow corners, where the
 start-up is longest (ss_cold 717 s).
