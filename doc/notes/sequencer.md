@@ -56,7 +56,9 @@ the case tells the two clocks apart: the 16 TCLK cycles to REG are 64 CLK cycles
 The good case takes the model's default parameters, the model bench's figures at tt, as the
 typical pump. Against model/nicop.sv the bench reads seq.failures = 0, and REG rises 15.8 cycles
 after EN in the early case and 60.8 CLK cycles after EN in the stuck case (`signoff sim
-signoff/nicop.toml seq --corner tt`, 1.4 s).
+signoff/nicop.toml seq --corner tt`, 1.4 s). With the defaults taken again after the switches'
+turn-off kick (Voc 5.612 V, Rout 112.2 kOhm), tests/seq/run.sh read failures = 0 and
+unknown_outputs = 0, with the good case's REG 117.3 cycles after EN.
 
 tests/seq/nicop_seq_reset.sv drives every input unknown for six cycles, asserts reset while the
 inputs are still unknown, and then makes them defined and runs a passing start, a timeout and an
