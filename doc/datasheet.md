@@ -219,30 +219,31 @@ peak supply current, and that is where we do see the gain (2.4 times lower).
 
 ## Results
 
-From the CI run of commit ea9ce1d (the README's table). The pump core with its clock buffers is
-extracted (capacitance only) in every transistor figure, and the dividers, comparator and test mux
-are schematic with estimated wire loads. Worst over the five corners unless stated.
+From the CI runs of commits 08a8e22 and 32b7028 (the README's table, which says which run gives
+which configuration). The pump core with its clock buffers is extracted (capacitance only) in every
+transistor figure, and the dividers, comparator and test mux are schematic with estimated wire
+loads. Worst over the five corners unless stated.
 
 | row | limit | tt | worst | where | status |
 |---|---|---|---|---|---|
-| out_min | at least 2.40 V | 2.449 V | 2.275 V | ss_cold | pending: at ss_cold the pump loses regulation after its first burst (2.439 V at ff_hot, the worst of the other four) |
-| out_max | at most 2.60 V | 2.532 V | 2.544 V | ff_hot | met |
-| out_min_mc | at least 2.40 V, 10 samples | | 2.445 V | tt sample 10 | pending: sample 2 stopped on 'timestep too small' (tool) |
-| out_max_mc | at most 2.60 V, 10 samples | | 2.540 V | tt sample 6 | pending: the same stopped sample |
-| startup | at most 20 us | 6.36 us | 9.25 us | ss_hot | met |
-| ipeak | at most 2.0 mA | 1.004 mA | 1.375 mA | ff_hot | pending: no value at ss_cold (no second burst) |
-| ripple | at most 120 mV | 78.2 mV | 97.9 mV | ff_hot | pending: no value at ss_cold |
-| idd | at most 200 uA, tt | 75.9 uA | | | met |
-| atest | within 1 % | -0.19 % | -0.19 % | tt | met |
-| atest_mc | within 1 %, 10 samples | | -0.49 % | tt sample 3 | met |
-| idd_off (stretch) | at most 1 uA, ff_hot | | 1.022 uA | ff_hot | missed, gates nothing |
-| out_*_10u (stretch) | 2.40 to 2.60 V, 120 mV at 10 uA | | | | not measured: at ss_cold REG first rises after the 22 us run |
-| vnode_max | at most 3.3 V, fast corners | | 3.216 V | ff_cold | met |
+| out_min | at least 2.40 V | 2.449 V | 2.437 V | ff_hot | met |
+| out_max | at most 2.60 V | 2.534 V | 2.546 V | ff_hot | met |
+| out_min_mc | at least 2.40 V, 10 samples | | 2.444 V | tt sample 5 | met, no stopped run |
+| out_max_mc | at most 2.60 V, 10 samples | | 2.546 V | tt sample 9 | met |
+| startup | at most 20 us | 5.85 us | 8.00 us | ss_cold | met |
+| ipeak | at most 2.0 mA | 0.918 mA | 1.597 mA | ff_cold | met |
+| ripple | at most 120 mV | 81.0 mV | 99.2 mV | ff_hot | met |
+| idd | at most 200 uA, tt | 76.4 uA | | | met |
+| atest | within 1 % | -0.08 % | -0.10 % | ff_cold | met |
+| atest_mc | within 1 %, 10 samples | | -0.41 % | tt sample 2 | met |
+| idd_off (stretch) | at most 1 uA, ff_hot | | 0.888 uA | ff_hot | met |
+| out_*_10u (stretch) | 2.40 to 2.60 V, 120 mV at 10 uA | 2.437 V | 2.429 V, 2.541 V, 99.0 mV | ss_hot, ff_hot | met |
+| vnode_max | at most 3.3 V, fast corners | | 3.212 V | ff_cold | met |
 | cmp_offset | sigma at most 3 mV, 30 samples | 1.002 mV | | | met |
-| function_tt | 2.40 to 2.60 V, tt | 2.488 V | | | met |
-| function | 2.40 to 2.60 V | 2.488 V | 2.480 V | ss_hot | pending: no value at ss_cold |
-| vopen (nicop_core) | at least 2.75 V | 3.154 V | 2.155 V | ss_cold | pending: the pump change of C3 in the design review (ss_hot 2.771 V, ff 3.53 to 3.54 V) |
-| model_startup | error at most 10 % | 7.44 % | 7.44 % | tt | met (ss_cold 4.18, ss_hot 1.79, ff_cold 6.12, ff_hot 4.13 %; model against the extracted core) |
+| function_tt | 2.40 to 2.60 V, tt | 2.491 V | | | met |
+| function | 2.40 to 2.60 V | 2.491 V | 2.482 V | ss_hot | met |
+| vopen (nicop_core) | at least 2.75 V | 3.374 V | 3.005 V | ss_hot | pending (tool): met at four corners (ss_cold 3.020 V, ff_hot 3.666 V); the ff_cold run stopped on 'timestep too small' at 7.36 us |
+| model_startup | error at most 10 % | 5.31 % | 5.36 % | ff_cold | met (ss_cold 4.56, ss_hot 5.33, ff_hot 2.21 %; model against the extracted core) |
 | seq_bench | no failed check | 0 | | | met (model) |
 | seq_reset | no unknown output | 0 | | | met (Icarus, RTL) |
 | flow_violations | none | 0 | | | met (routed) |
