@@ -28,10 +28,29 @@ time point.
 
 ## Each bench in a whole run
 
-The CI run of commit 15fc697 (`.ci/run` on a clean clone with an empty HOME, eight cores, nothing
-else running), with the core extracted in every bench. Times are from the run folders (deck
-written to log closed), eight runs at once, so each is close to one core's CPU time; the model
-bench runs three ngspice jobs at once, so its CPU column is from single runs of the bench.
+The CI run of commit 32b7028 for signoff/nicop.toml and that of 08a8e22 for the core bench
+(`.ci/run` on a clean clone with an empty HOME, eight cores, nothing else running but, during the
+run of 08a8e22, the datasheet's runs at the lowest priority), both with the switches' turn-off kick and the
+core extracted in every bench. Times are from the run folders (deck written to log closed),
+eight runs at once, so each is close to one core's CPU time; the model bench's CPU column is the
+sum of its ngspice runs' user times from its own log.
+
+| bench | simulated | runs | mean a run | longest | in all | rows |
+|---|---|---|---|---|---|---|
+| reg | until 5.5 us after the first REG rise, 22 us at most | 20: five corners, ten samples, five at 10 uA | 654 s (tt 581 s, ss_cold 766 s) | 1,256 s (ss_cold at 10 uA) | 13,076 s | out_*, startup, ipeak, ripple, idd, vnode_max, function* |
+| atest | 7.5 us | 15: five corners, ten samples | 328 s (tt 328 s) | 400 s (ss_cold) | 4,918 s | atest, atest_mc |
+| model | two 1.82 us core runs, a charge run, the macro to 2.40 V, the model in Icarus | 5, one a corner | 488 s wall, 513 to 790 s CPU | 715 s wall (ss_cold) | 2,438 s wall, 2,986 s CPU | model_startup |
+| cmp | 14.5 us | 30 samples | 10 s | 14 s | 299 s | cmp_offset |
+| off | 4 us | 1, ff_hot | 54 s | | 54 s | idd_off |
+| flow | the stock flow on the sequencer, two threads | 1 | 86 s wall | | 86 s | flow_* |
+| seq | Icarus, the bench and the reset test | 1 | under 1 s | | under 1 s | seq_bench, seq_reset |
+| core (nicop_core.toml, run of 08a8e22) | 8 us | 5, one a corner | 445 s | 483 s (ss_cold) | 2,225 s | vopen |
+
+Against the run of 15fc697 before the kick, reg went from 14,046 to 13,076 s: a run costs a
+little more a time point (2 % at tt, measured above), but the slow corners now regulate and stop
+early (ss_cold 921 to 766 s, its 10 uA run 1,612 to 1,256 s). atest went from 5,684 to 4,918 s.
+
+The runs before the kick, from the CI run of commit 15fc697:
 
 | bench | simulated | runs | mean a run | longest | in all | rows |
 |---|---|---|---|---|---|---|
