@@ -83,3 +83,12 @@ that start with 'tool:', and the benches and solver settings are left as they we
 so that CI makes the same runs. The cause is still open: a Newton step that diverges at a fast
 edge (the kit's PSP models come through OSDI without voltage limiting), after which every smaller
 step starts from the diverged point and fails again.
+
+## With the switches' turn-off kick
+
+In the CI run of commit 08a8e22, the first with the kick, every one of reg's twenty runs and
+atest's fifteen finished, and the one stop was the core bench at ff_cold, at 7.36 us of its 8 us,
+reported at the vertical PNP of switch 0's well (xwells.xq0). The same bench ran through at
+ff_cold before the kick. vopen keeps a 'tool:' row for it. Four copies of that deck with the
+clock's first edge moved in 0.1 ns steps were started to count stops, but they ran at the lowest
+priority beside CI and were stopped unfinished, so no count was made.
