@@ -89,6 +89,8 @@ step starts from the diverged point and fails again.
 In the CI run of commit 08a8e22, the first with the kick, every one of reg's twenty runs and
 atest's fifteen finished, and the one stop was the core bench at ff_cold, at 7.36 us of its 8 us,
 reported at the vertical PNP of switch 0's well (xwells.xq0). The same bench ran through at
-ff_cold before the kick. vopen keeps a 'tool:' row for it. Four copies of that deck with the
-clock's first edge moved in 0.1 ns steps were started to count stops, but they ran at the lowest
-priority beside CI and were stopped unfinished, so no count was made.
+ff_cold before the kick, and the second CI run (commit 32b7028) stopped at the same instant. Three
+copies of that deck (taken from the first CI run's folder, extracted) with the clock's first edge
+moved by 0.1, 0.2 and 0.3 ns ran through and read vopen 3.710 V each, so one run of four
+stopped, and the figure the stopped run lacks is about 3.71 V against the 2.75 V limit. As before,
+we keep the deck as it is and vopen keeps a 'tool:' row for the stop.
