@@ -86,10 +86,11 @@ stated.
 | flow_hold | slack at least 0 | 0.102 ns | | fast | met (slow 0.594 ns) |
 
 The CI verdicts: signoff/nicop.toml ended SIGNOFF PASS in the run of 32b7028 (spec, faults and
-lock passed, with nothing pending). signoff/nicop_core.toml ended SIGNOFF FAIL in the run of
-08a8e22 on vopen's stopped ff_cold run and on the stage 2 capacitor fault, which signoff will not
-judge while vopen has no value at ff_cold; both now stand in signoff/pending with 'tool:'
-reasons, so the same figures give SIGNOFF OPEN.
+lock passed, with nothing pending). signoff/nicop_core.toml ended SIGNOFF FAIL in both runs on
+vopen's stopped ff_cold run (the same instant in both) and on the stage 2 capacitor fault, which
+signoff will not judge while vopen has no value at ff_cold. Both now stand in signoff/pending
+with 'tool:' reasons, so the same figures give SIGNOFF OPEN; CI has not been run again on the
+commit that added them. The run of 32b7028 took 1 h 24 min of wall time and 27,891 CPU s (user).
 
 Four faults, each a patch applied to a copy, are planted in CI. Three are caught: a 2 % ratio
 slip in the test divider fails atest at every corner, switch wells tied to their input node fail

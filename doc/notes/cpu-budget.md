@@ -72,14 +72,13 @@ in place of five core runs, and the faults of nicop.toml took 1,294 s of wall ti
 
 ## Where CI stands
 
-The last CI run, of commit ea9ce1d, took 1 h 26 min of wall time and 28,836 CPU s (user), eight
-cores. CI is far from the specification's
-aim. At about 29,000 CPU s, eight cores need an hour even if every run overlapped perfectly,
-against 30 minutes, and a machine with two cores would take four hours against the 120 minutes
-that CI allows. The extracted core costs more than the schematic did: reg at tt went from 438 s
-(schematic, commit 7aff180) to 574 s. The largest shares are fixed by locked rows: 15 of reg's 20 runs are
-the ten mismatch samples, which carry the whole start-up only because out_min_mc and out_max_mc
-share the figure with the start-up rows, and the five 10 uA runs, which serve stretch rows (the
-ss_cold one runs the full 22 us). The next levers are the cost of a time
-point (the macro's device count), and a pump that regulates at ss_cold, which would end that
-corner's reg runs 5.5 us after the first REG rise instead of at 22 us.
+The last CI run, of commit 32b7028 (with the switches' turn-off kick), took 1 h 24 min of wall
+time and 27,891 CPU s (user), eight cores; the run of 08a8e22 before it took 58.5 min and 19,836 s,
+but its atest and model benches stopped at once on a deck error. The run before the kick, of
+ea9ce1d, took 1 h 26 min and 28,836 s. CI is far from the specification's aim. At about 28,000
+CPU s, eight cores need an hour even if every run overlapped perfectly, against 30 minutes, and a
+machine with two cores would take about four hours against the 120 minutes that CI allows. The
+largest shares are fixed by locked rows: 15 of reg's 20 runs are the ten mismatch samples, which
+carry the whole start-up only because out_min_mc and out_max_mc share the figure with the
+start-up rows, and the five 10 uA runs, which serve stretch rows. With the slow corners now
+regulating, the next lever is the cost of a time point (the macro's device count).
