@@ -82,6 +82,7 @@ xx4 x4 a2 a2_d VDD VSS sg13g2_nand2_1
 * Each rises a plate's fall time before its plate falls and lifts switch k's gate through a small
 * MIM in the pump, so the switch is off before the next plate rises even where the node-to-node
 * pull-up has no drive left (slow corner, design note on the turn-off kick)
+* the smallest cells: each drives only a 5 um MIM into a gate of about 40 fF
 xk1 K1 a1 VDD VSS sg13g2_inv_1
 xk2 K2 a2 VDD VSS sg13g2_inv_1
 xk3 K3 a1 a1_d VDD VSS sg13g2_nand2_1

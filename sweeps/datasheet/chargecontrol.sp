@@ -49,8 +49,8 @@ rload vl 0 {rload}
 .ic v(VOUT)={vstart}
 .ic v(n1)={vdd+0.25*(vstart-2*vdd)} v(n2)={vdd+0.5*(vstart-2*vdd)}
 .ic v(n3)={vdd+0.75*(vstart-2*vdd)} v(n4)={vstart-vdd}
-* switch gates as the plates-low state leaves them, each at the node after it: with the turn-off
-* kicks the operating point failed at ss_cold without them (VOUT started at -0.63 V)
+* switch gates as the plates-low state leaves them, each at the node after it, as in the core bench,
+* whose operating point failed at ss_cold without them once the turn-off kicks were in
 .ic v(xcore.xpump.g1)={vdd+0.5*(vstart-2*vdd)} v(xcore.xpump.g2)={vdd+0.75*(vstart-2*vdd)}
 .ic v(xcore.xpump.g3)={vstart-vdd}
 

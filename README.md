@@ -11,7 +11,8 @@ Status: the whole circuit on transistors, with the pump core and its clock buffe
 Magic (DRC clean, LVS matched) and simulated extracted in every bench of the macro. Switches 1 to 3
 of the pump get a turn-off kick from a copy of their plate's pre-driver, so the pump keeps its
 switches off at the slow corner; the macro regulates at all five corners and in the mismatch
-samples, and its unregulated output (vopen) meets the specification at every corner. The
+samples, and its unregulated output (vopen) meets the specification at the four corners whose
+run finishes (the ff_cold run stops in the solver, a 'tool:' row in pending). The
 real-number model (model/nicop.sv) follows the transistors' start-up at every corner, and the
 self-test sequencer (rtl/nicop_seq.sv) passes its bench around the model, its reset test and the
 kit's stock flow. The datasheet is doc/datasheet.md. Every limit that is not met stands in
@@ -100,7 +101,8 @@ short at the slow corner, so vopen misses (2.564 V at ss_cold in a single core r
 patch), but signoff takes no fault on vopen while vopen's ff_cold run stops, so it stands in
 signoff/pending. `make test` writes each configuration's whole
 table to build/signoff/NAME/spec/table.md. The design notes give the schematic figures where they
-differ, and the crossings of the ranges (regulated rows met at all four).
+differ, and the crossings of the ranges (regulated rows met at all four, before the switches'
+turn-off kick; not run again since).
 
 ## The drawn core
 

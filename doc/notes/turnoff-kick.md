@@ -29,8 +29,18 @@ non-overlap gap gave nothing (3.156 V against 3.164 V) and was not taken.
 **Operating point.** With the kicks in, the decks that start near regulation from .ic (core,
 atest, modes, the model's hold runs, the datasheet's charge-control runs) found no operating
 point at ss_cold: gmin and source stepping failed and the transient start put VOUT at -0.63 V.
-Each now also sets the three kicked gates to the node after them, as the plates-low state leaves
-them, and the operating point converges (VOUT at 2.70 V).
+Each first set the three kicked gates to the node after them, as the plates-low state leaves
+them, and the operating point converged (VOUT at 2.70 V) in the core bench.
+
+**Those initial conditions then broke two benches in CI.** In the CI run of commit 08a8e22 every
+atest run stopped on ".ic syntax error" and the model bench's hold runs on an ngspice error. signoff
+maps a schematic probe name such as xcore.xpump.g1 to the extracted core's label (xpump_g1) only
+where the core is the deck's own top-level instance, as in the core bench, and not inside the
+macro (xdut.xcore...) or in a command bench's own decks. The atest deck's operating point converges
+without the gate conditions at every corner and in every mismatch sample (operating-point-only
+copies of the CI run's decks, extracted), so they were dropped there and in modes; the model bench
+writes the label's name when its netlist is the extracted one, since its hold runs at ss_cold and
+ff_cold do need them. The CI run of 32b7028 ran both benches through.
 
 **Results, 2026-12-26 single runs on the kick's first commit with its layout.**
 
@@ -42,11 +52,14 @@ them, and the operating point converges (VOUT at 2.70 V).
 | core at tt, vopen, schematic | | 3.367 V |
 | core at ff_cold, vopen, schematic | | 3.708 V |
 | core at ss_cold, largest source-to-well forward bias, schematic | 0.795 V | 0.634 V |
-| reg at ss_cold, schematic: start-up, lowest VOUT, bursts in the 5 uA window | 10.40 us, 2.455 V, 3 | 7.85 us, 2.455 V, 3 |
+| reg at ss_cold, schematic: start-up, lowest VOUT, bursts in the 5 uA window | | 7.85 us, 2.455 V, 3 |
+| reg at ss_cold, extracted (CI runs of ea9ce1d and 32b7028): start-up, lowest VOUT, bursts | 8.75 us, 2.275 V, none after the first | 8.00 us, 2.456 V, 3 |
 | reg at ss_cold, schematic: ripple, idd, ipeak | | 66.2 mV, 60.3 uA, 0.453 mA |
 | reg at ff_cold, schematic: ripple, ipeak, vnode_max | | 78.8 mV, 1.493 mA, 3.212 V |
 
-The "before" figures are from the design note on switch 1's drive and the CI run of ea9ce1d.
+The "before" figures on the extracted core are from the CI run of ea9ce1d; the schematic ones at
+ss_cold (2.377 V and 0.795 V) from a single core run of commit 73b28c9 on the same day. The CI runs
+of 08a8e22 and 32b7028 give every corner (README).
 
 **Not done.** The kick drivers draw from VDD directly, not through a charge-control PMOS: each
 moves about 50 fC an edge into a 5 um MIM, against about 2.4 pC for a stage plate, and the review
