@@ -62,8 +62,10 @@ iload VOUT 0 {iload}
 .save v(n1) v(n2) v(n3) v(n4)
 .save v(xcore.xpump.g0) v(xcore.xpump.g1) v(xcore.xpump.g2) v(xcore.xpump.g3)
 
-* 100 aF on every node: without it the kit's pnpMPA stalls the step at a clock edge
-.option cshunt=1e-16
+* 1 fF on every node, a solver aid: with 100 aF, eight of twelve ff_cold runs with the clock's
+* first edge moved in 0.1 ns steps stopped on 'timestep too small' (reported at switch 0's well
+* PNP, 6.8 to 7.8 us); with 1 fF two of twenty-four did, at up to 10 % more CPU time (solver note)
+.option cshunt=1e-15
 .tran 1n 8u 0 2n
 
 .control

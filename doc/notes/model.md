@@ -151,3 +151,10 @@ the kick and the patch, the core bench reads vopen 2.848 V at tt and 2.564 V at 
 regulation threshold, so function_tt can no longer be counted on to catch it. Since vopen is now met at every corner without the
 fault, the fault went back to vopen in signoff/nicop_core.toml, where the core bench runs once a
 corner.
+
+In the CI runs of 08a8e22 and 32b7028 the clean core bench stopped in the solver at ff_cold, so
+signoff again took no fault on vopen (the faulty copy itself read 2.536 V at ss_hot and 2.564 V at
+ss_cold there, with values at all five corners). With 1 fF on every node of the core bench
+(solver note), the CI run's clean decks ran through at every corner, and the fault's five decks
+read 2.836 V at tt, 2.543 V at ss_cold, 2.521 V at ss_hot, 3.040 V at ff_cold and 2.853 V at
+ff_hot (extracted, scratch runs of 2026-12-26), three of them below the row's 2.75 V.

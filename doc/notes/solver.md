@@ -12,7 +12,7 @@ with nodes held far from where the supplies put them is hard to find, and the on
 **Fix.** Every bench runs with method = gear and reltol = 1e-4 (set once in signoff/nicop.toml).
 Decks that start near regulation (core, atest, modes) ramp both supplies from 0 in 20 ns, so the
 operating point is the easy one with every gate off and the .ic nodes held; EN rises 1 ns after
-the supplies, so every flip-flop starts from reset. They also carry a 100 aF shunt on every node
+the supplies, so every flip-flop starts from reset. They also carry a 100 aF shunt on every node (the core bench 1 fF, last section)
 (`.option cshunt=1e-16`). The ramp alone, with a 10 aF shunt, still stopped at 0.41 us; in 1.5 us
 trials of the core deck at tt the ramp with no shunt and the ramp with a 100 aF shunt both ran
 through that edge, while loose abstol and vntol (1e-10, 1e-5) stopped at the next clock edge.
@@ -94,3 +94,38 @@ copies of that deck (taken from the first CI run's folder, extracted) with the c
 moved by 0.1, 0.2 and 0.3 ns ran through and read vopen 3.710 V each, so one run of four
 stopped, and the figure the stopped run lacks is about 3.71 V against the 2.75 V limit. As before,
 we keep the deck as it is and vopen keeps a 'tool:' row for the stop.
+
+## The core bench at ff_cold: counted over shifted runs, 1 fF on every node
+
+**Seen.** Eight more copies of the ff_cold core deck (the extracted deck of the CI run of
+32b7028, full 8 us, 100 aF on every node) with the clock's first edge moved by 0.4 to 1.1 ns:
+seven stopped, between 6.81 and 7.76 us. With the CI run's own deck and the three copies above,
+eight of twelve stopped. Every stop was reported at xwells.xq0 (switch 0's well PNP: emitter VDD,
+base node 1) and fell 3.1 to 3.3 ns after a rising edge of the bench clock, one fixed edge of
+the pump's cycle, so the ff_cold stop is not a rare accident of one time grid but a point where
+Newton fails most times it is met. A copy of the 0.6 ns deck that saved the PNP's currents and
+junction voltages from 6.7 us up to its stop (6.8137 us) shows nothing in the PNP itself: node 1
+had just been pulled down to VDD and was settling, the emitter junction sat at 5 mV, and the
+PNP carried only the charging current of its well capacitance (34 uA while node 1 moved, 0.1 uA
+at the stop). So the PNP is where the error was largest when Newton gave up, not what failed.
+
+**Counted.** The same deck with 1 fF on every node (`.option cshunt=1e-15`) and the clock's
+first edge moved by 0 to 2.3 ns in 0.1 ns steps: two of twenty-four stopped (1.1 and 1.4 ns,
+both at 6.71 us, same place); the other twenty-two ran through and read vopen 3.7036 V
+(3.7104 V with 100 aF where it ran through). Against eight of twelve with 100 aF over the first
+twelve of those shifts, one of twelve stopped. The CI run's decks at the other four corners with
+1 fF ran through: tt 3.366, ss_cold 3.012, ss_hot 2.996, ff_hot 3.659 V (3.374, 3.020, 3.005 and
+3.666 V with 100 aF: the larger shunt lowers vopen by 7 to 9 mV). So did the stage 2 capacitor
+fault's five decks (from the same CI run), at 2.836 V tt, 2.543 V ss_cold, 2.521 V ss_hot,
+3.040 V ff_cold and 2.853 V ff_hot. Cost: a full ff_cold run took 523 to 545 CPU s with 1 fF
+when six ran at once and 545 to 601 s when eight or more did, against 534 s for the one 100 aF
+copy that ran through (eight at once); at the other corners 498 to 572 s against 498 to 574 s
+of wall time in the CI run. The change costs at most about 10 % of a core run.
+
+**What stands.** The core bench takes 1 fF on every node; no other bench changes, since none of
+them stopped in the last CI run and each change of option costs CPU time (at the core bench's
+10 %, reg would pay about 1,300 s; not measured). One fF beside the extracted wiring of every net is small against the
+pump's nodes (each stage capacitor is about 2 pF, each kick capacitor about 40 fF) and the
+clock nets (tens of fF), but it is a solver aid, not a part of the circuit. One run in twelve
+still stops, so the ff_cold run can stop again if a change moves its edges: then vopen goes
+back to pending with a 'tool:' reason, as before.
