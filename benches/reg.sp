@@ -34,6 +34,8 @@
 * supplies: the macro alone on vvdd, the bench's drivers on vdrv; both rise from 0 in 20 ns, so
 * the operating point is the trivial one with every node at 0 and every flip-flop then starts in
 * reset (EN low)
+* The bench timer's nodes seen and elapsed below have no DC path, so ngspice finds that point only
+* by its transient fallback (solver note); the macro's nodes take no part in it.
 vvdd vdd 0 pwl(0 0 20n {vdd})
 vdrv vdrv 0 pwl(0 0 20n {vdd})
 

@@ -215,7 +215,8 @@ Review of the first circuit
        core gave vopen 3.020 V at ss_cold and 3.005 V at ss_hot, and reg at ss_cold 2.456 V
        lowest with three whole bursts. In the CI run of 08a8e22 every regulated row is met at
        all five corners and in the ten mismatch samples, with no stopped run; vopen is met at
-       four corners and its ff_cold run stopped (a 'tool:' row).
+       four corners and its ff_cold run stopped (a 'tool:' row then). In the CI run of 28113ec,
+       with 1 fF on every node of the core bench, vopen is met at all five corners.
    * - C4
      - The plate PMOS, not the charge-control PMOS, set each plate's edge, so the technique was
        nominal.
@@ -238,7 +239,9 @@ Review of the first circuit
      - One stop in the CI run's 71 runs: reg at tt, sample 2, at 11.18 us, reported at the PNP
        of switch 0's well (four in the first circuit's 76). With the turn-off kick (CI run of
        08a8e22) every reg run finished, and the one stop was the core bench at ff_cold at
-       7.36 us, again at the PNP of switch 0's well; vopen keeps a 'tool:' row for it.
+       7.36 us, again at the PNP of switch 0's well. Counted over shifted copies of that deck,
+       it stopped in eight of twelve with 100 aF on every node and in two of twenty-four with
+       1 fF, which the core bench now has (solver note).
    * - C6
      - CI took 73 minutes for 35,100 CPU s with half the specification built.
      - high
@@ -275,8 +278,9 @@ the results column gives the project's own runs.
      - core.vout_5u, locked row vopen
      - vopen on the extracted core in the CI run of 08a8e22: 3.020 V at ss_cold, 3.005 V at
        ss_hot, 3.374 V at tt, 3.666 V at ff_hot (2.155, 2.771, 3.154 and 3.53 V before the kick);
-       the ff_cold run stopped on 'timestep too small' at 7.36 us (a 'tool:' row in
-       signoff/pending).
+       the ff_cold run stopped on 'timestep too small' at 7.36 us. In the CI run of 28113ec,
+       with 1 fF on every node of the core bench (solver note), all five ran through: 3.012 V at
+       ss_cold, 2.996 V at ss_hot, 3.366 V at tt, 3.704 V at ff_cold, 3.659 V at ff_hot.
    * - K2
      - The node limit of 3.3 V cannot be judged on the always-clocked core (node 4 at 4.4 V at
        ff_cold there, with or without the kick).
@@ -313,9 +317,13 @@ the results column gives the project's own runs.
      - G1L grounds switch 1's gate inverter while node 1 is still below node 2, a backward
        spike of 190 uA. It is in the design before the kick.
      - low
-     - None yet: G1L keeps its timing. The kick's falling edge adds to it.
-     - none
-     - Open, not run on the project's netlist.
+     - None: on the project's netlist switch 1 does not run backwards at G1L's fall (below).
+     - a scratch copy of the CI run's core deck at tt (extracted, 3 us, a 0 V source in switch
+       1's source lead), 2026-12-26; tt only
+     - Not seen at tt: under 0.1 uA backwards while G1L falls. Switch 1 runs backwards only at its
+       turn-off, as F1 falls and node 1 drops below node 2: 49.8 uA peak for about 2 ns, 59 fC a
+       cycle against 1,258 fC forward (4.7 %), a loss that vopen already counts. The other
+       corners were not run.
    * - K7
      - The kick drivers draw from VDD without a charge-control PMOS (peak at ff 1.10 to 1.21 mA
        in the deck).

@@ -11,8 +11,7 @@ Status: the whole circuit on transistors, with the pump core and its clock buffe
 Magic (DRC clean, LVS matched) and simulated extracted in every bench of the macro. Switches 1 to 3
 of the pump get a turn-off kick from a copy of their plate's pre-driver, so the pump keeps its
 switches off at the slow corner; the macro regulates at all five corners and in the mismatch
-samples, and its unregulated output (vopen) meets the specification at the four corners whose
-run finishes (the ff_cold run stops in the solver, a 'tool:' row in pending). The
+samples, and its unregulated output (vopen) meets the specification at all five corners. The
 real-number model (model/nicop.sv) follows the transistors' start-up at every corner, and the
 self-test sequencer (rtl/nicop_seq.sv) passes its bench around the model, its reset test and the
 kit's stock flow. The datasheet is doc/datasheet.md. Every limit that is not met stands in
@@ -50,14 +49,11 @@ TCLK ─┼──┤ tmux: TG  ├────►│ clkbuf: ready counter,   �
 
 ## Results
 
-Figures from the CI runs (`.ci/run` on a clean clone with an empty HOME, eight cores) of commits
-08a8e22 and 32b7028, which carry the same circuit. The first stopped the atest and model benches
-on initial conditions that named the extracted core's switch gates wrongly; 32b7028 mended that,
-and its run gives every row of signoff/nicop.toml (spec 20 of 20 items passed). The rows of
-signoff/nicop_core.toml are from the run of 08a8e22, since 32b7028 changed no deck of that
-configuration. The pump core with its clock buffers is extracted (capacitance only) in every
-transistor figure; the dividers, comparator and test mux are schematic with estimated wire loads,
-so signoff's own table calls the macro's rows schematic. Worst over the five corners unless
+Figures from the CI run of commit 28113ec (`.ci/run` on a clean clone with an empty HOME, eight
+cores), which gave SIGNOFF PASS for both configurations. The pump core with its clock buffers is
+extracted (capacitance only) in every transistor figure; the dividers, comparator and test mux
+are schematic with estimated wire loads, so signoff's own table calls the macro's rows
+schematic. Worst over the five corners unless
 stated.
 
 | row | limit | tt | worst | where | status |
@@ -78,7 +74,7 @@ stated.
 | cmp_offset | sigma at most 3 mV, 30 samples | 1.002 mV | | | met |
 | function_tt | 2.40 to 2.60 V, tt | 2.491 V | | | met |
 | function | 2.40 to 2.60 V | 2.491 V | 2.482 V | ss_hot | met |
-| vopen (nicop_core) | at least 2.75 V | 3.374 V | 3.005 V | ss_hot | pending (tool): met at four corners (ss_cold 3.020 V, ff_hot 3.666 V); the ff_cold run stopped on 'timestep too small' at 7.36 us |
+| vopen (nicop_core) | at least 2.75 V | 3.366 V | 2.996 V | ss_hot | met (ss_cold 3.012 V, ff_cold 3.704 V, ff_hot 3.659 V; the core bench with 1 fF on every node, solver note) |
 | model_startup | error at most 10 % | 5.31 % | 5.36 % | ff_cold | met (ss_cold 4.56, ss_hot 5.33, ff_hot 2.21 %; model against the extracted core) |
 | seq_bench | no failed check | 0 | | | met (model) |
 | seq_reset | no unknown output | 0 | | | met (Icarus, RTL) |
@@ -86,20 +82,21 @@ stated.
 | flow_setup | slack at least 0 | 38.98 ns | | slow | met (fast 39.45 ns, routed with extracted parasitics) |
 | flow_hold | slack at least 0 | 0.102 ns | | fast | met (slow 0.594 ns) |
 
-The CI verdicts: signoff/nicop.toml ended SIGNOFF PASS in the run of 32b7028 (spec, faults and
-lock passed, with nothing pending). signoff/nicop_core.toml ended SIGNOFF FAIL in both runs on
-vopen's stopped ff_cold run (the same instant in both) and on the stage 2 capacitor fault, which
-signoff will not judge while vopen has no value at ff_cold. Both now stand in signoff/pending
-with 'tool:' reasons, so the same figures give SIGNOFF OPEN; CI has not been run again on the
-commit that added them. The run of 32b7028 took 1 h 24 min of wall time and 27,891 CPU s (user).
+The CI verdicts, run of 28113ec: signoff/nicop.toml SIGNOFF PASS (lock, spec 20 of 20, faults 2
+of 2) and signoff/nicop_core.toml SIGNOFF PASS (lock, DRC, LVS, extraction, spec, faults 2 of 2).
+The earlier runs of 08a8e22 and 32b7028 (same circuit) failed on the core bench's ff_cold run,
+which stopped in the solver; the core bench now has 1 fF on every node in place of 100 aF, which
+cut the stops in shifted copies of that deck from eight of twelve to two of twenty-four (solver
+note) and lowered vopen by 7 to 9 mV. The run took 1 h 38 min of wall time and 32,319 CPU s
+(user): CI is far from the specification's aim of 30 minutes, which stands in signoff/pending
+(CPU note).
 
-Four faults, each a patch applied to a copy, are planted in CI. Three are caught: a 2 % ratio
-slip in the test divider fails atest at every corner, switch wells tied to their input node fail
-LVS, and the sequencer's window bounds swapped fail seq_bench. The fourth, stage 2's capacitor
-drawn at a quarter of its area (moving the model's Voc and Rout), leaves the unregulated output
-short at the slow corner, so vopen misses (2.564 V at ss_cold in a single core run with the
-patch), but signoff takes no fault on vopen while vopen's ff_cold run stops, so it stands in
-signoff/pending. `make test` writes each configuration's whole
+Four faults, each a patch applied to a copy, are planted in CI, and all four are caught: a 2 %
+ratio slip in the test divider fails atest at every corner (-2.10 % at tt), switch wells tied to
+their input node fail LVS, the sequencer's window bounds swapped fail seq_bench (5 failed
+checks), and stage 2's capacitor drawn at a quarter of its area (moving the model's Voc and
+Rout) leaves the unregulated output short at the slow corners, so vopen misses (2.521 V at
+ss_hot, 2.543 V at ss_cold). `make test` writes each configuration's whole
 table to build/signoff/NAME/spec/table.md. The design notes give the schematic figures where they
 differ, and the crossings of the ranges (regulated rows met at all four, before the switches'
 turn-off kick; not run again since).
@@ -137,8 +134,9 @@ missing). `make sim` also leaves the start-up plot of its run in build/sim/.
 
 The project needs `signoff`, the machine's sign-off command, with ngspice, Magic, Netgen, KLayout
 and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict. Only SIGNOFF PASS is
-signed off; SIGNOFF OPEN means that everything that failed is on the pending list, which is the
-state of this version.
+signed off; SIGNOFF OPEN means that everything that failed is on the pending list. In the CI
+run of 28113ec both configurations ended SIGNOFF PASS; the one row left in the pending list is
+the project's own, the specification's aim for CI's time, which signoff does not judge.
 
 ## Files
 

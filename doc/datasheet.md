@@ -99,7 +99,7 @@ and C from a charge run, and compares the model's start-up with the macro's on t
 | ff_cold | 6.686 V | 110.3 kOhm | 45.14 pF | 4.792 us | 4.535 us | -5.4 % |
 | ff_hot | 8.358 V | 149.1 kOhm | 45.17 pF | 4.893 us | 4.785 us | -2.2 % |
 
-*Model bench in the CI run of commit 32b7028, core extracted, the other blocks schematic; Voc,
+*Model bench in the CI runs of commits 32b7028 and 28113ec (the same figures), core extracted, the other blocks schematic; Voc,
 Rout and C from the transistors, the start-up of the model from Icarus.*
 
 Voc is the line through the start-up range, so it lies far above what the pump reaches open loop
@@ -219,8 +219,8 @@ peak supply current, and that is where we do see the gain (2.4 times lower).
 
 ## Results
 
-From the CI runs of commits 08a8e22 and 32b7028 (the README's table, which says which run gives
-which configuration). The pump core with its clock buffers is extracted (capacitance only) in every
+From the CI run of commit 28113ec, SIGNOFF PASS for both configurations (the README's table).
+The pump core with its clock buffers is extracted (capacitance only) in every
 transistor figure, and the dividers, comparator and test mux are schematic with estimated wire
 loads. Worst over the five corners unless stated.
 
@@ -242,7 +242,7 @@ loads. Worst over the five corners unless stated.
 | cmp_offset | sigma at most 3 mV, 30 samples | 1.002 mV | | | met |
 | function_tt | 2.40 to 2.60 V, tt | 2.491 V | | | met |
 | function | 2.40 to 2.60 V | 2.491 V | 2.482 V | ss_hot | met |
-| vopen (nicop_core) | at least 2.75 V | 3.374 V | 3.005 V | ss_hot | pending (tool): met at four corners (ss_cold 3.020 V, ff_hot 3.666 V); the ff_cold run stopped on 'timestep too small' at 7.36 us |
+| vopen (nicop_core) | at least 2.75 V | 3.366 V | 2.996 V | ss_hot | met (ss_cold 3.012 V, ff_cold 3.704 V, ff_hot 3.659 V; the core bench with 1 fF on every node, solver note) |
 | model_startup | error at most 10 % | 5.31 % | 5.36 % | ff_cold | met (ss_cold 4.56, ss_hot 5.33, ff_hot 2.21 %; model against the extracted core) |
 | seq_bench | no failed check | 0 | | | met (model) |
 | seq_reset | no unknown output | 0 | | | met (Icarus, RTL) |

@@ -70,15 +70,41 @@ That run took 1 h 35 min of wall time and 30,227 CPU s (user time of the whole `
 on vopen (design note on the model). In the CI run of ea9ce1d that fault reruns one reg run at tt
 in place of five core runs, and the faults of nicop.toml took 1,294 s of wall time.
 
+## The run of 28113ec
+
+The CI run of commit 28113ec (`.ci/run` on a clean clone with an empty HOME, eight cores, nothing
+else running) took 1 h 38 min of wall time and 32,319 CPU s (user), with both configurations at
+SIGNOFF PASS. Its decks for signoff/nicop.toml are those of 32b7028 (a comment and the model's
+defaults aside) and gave the same figures, yet
+every bench's runs took longer (times from the run folders, eight runs at once):
+
+| bench | runs | mean a run | longest | in all | the same in 32b7028 |
+|---|---|---|---|---|---|
+| reg | 20 | 751 s (tt 626 s, ss_cold 850 s) | 1,460 s (ss_cold at 10 uA) | 15,026 s | 13,076 s |
+| atest | 15 | 414 s (tt 374 s) | 456 s (ss_cold) | 6,211 s | 4,918 s |
+| model | 5 | 585 s wall | 816 s (ss_cold) | 2,923 s wall | 2,438 s wall |
+| cmp | 30 | 13 s | 15 s | 399 s | 299 s |
+| off | 1 | 64 s | | 64 s | 54 s |
+| flow | 1 | 100 s wall | | 100 s | 86 s |
+| core (nicop_core.toml, now 1 fF on every node) | 5 | 548 s | 585 s (ss_cold) | 2,741 s | 2,225 s (08a8e22, 100 aF) |
+| faults of nicop.toml | | | | 897 s wall | |
+| faults of nicop_core.toml (the stage 2 fault now judged: five core runs) | | | | 1,025 s wall | |
+
+The same decks took 15 to 33 % longer than in the run of 32b7028, so this machine's speed moved
+between the two runs, and a difference between CI runs of less than that says nothing about a
+change. The core bench's 1 fF was measured side by side before it was taken (solver note: at most
+about 10 % a core run). The new cost in the run is the stage 2 capacitor fault, now judged: five
+more core runs.
+
 ## Where CI stands
 
-The last CI run, of commit 32b7028 (with the switches' turn-off kick), took 1 h 24 min of wall
-time and 27,891 CPU s (user), eight cores; the run of 08a8e22 before it took 58.5 min and 19,836 s,
-but its atest and model benches stopped at once on a deck error. The run before the kick, of
-ea9ce1d, took 1 h 26 min and 28,836 s. CI is far from the specification's aim. At about 28,000
+The last CI run, of commit 28113ec, took 1 h 38 min of wall time and 32,319 CPU s (user), eight
+cores; the run of 32b7028 before it took 1 h 24 min and 27,891 s with the same macro decks (see
+above for the machine's speed). CI is far from the specification's aim, which stands in
+signoff/pending as the project's own row ci:wall_minutes. At about 28,000 to 32,000
 CPU s, eight cores need an hour even if every run overlapped perfectly, against 30 minutes, and a
-machine with two cores would take about four hours against the 120 minutes that CI allows. The
-largest shares are fixed by locked rows: 15 of reg's 20 runs are the ten mismatch samples, which
-carry the whole start-up only because out_min_mc and out_max_mc share the figure with the
-start-up rows, and the five 10 uA runs, which serve stretch rows. With the slow corners now
-regulating, the next lever is the cost of a time point (the macro's device count).
+machine with two cores would take four to four and a half hours against the 120 minutes that CI
+allows. The largest shares are fixed by locked rows: 15 of reg's 20 runs are the ten mismatch
+samples, which carry the whole start-up only because out_min_mc and out_max_mc share the figure
+with the start-up rows, and the five 10 uA runs, which serve stretch rows. With the slow corners
+now regulating, the next lever is the cost of a time point (the macro's device count).

@@ -157,4 +157,5 @@ signoff again took no fault on vopen (the faulty copy itself read 2.536 V at ss_
 ss_cold there, with values at all five corners). With 1 fF on every node of the core bench
 (solver note), the CI run's clean decks ran through at every corner, and the fault's five decks
 read 2.836 V at tt, 2.543 V at ss_cold, 2.521 V at ss_hot, 3.040 V at ff_cold and 2.853 V at
-ff_hot (extracted, scratch runs of 2026-12-26), three of them below the row's 2.75 V.
+ff_hot (extracted, scratch runs of 2026-12-26), two of them below the row's 2.75 V. The CI run of
+28113ec, which has that bench, caught the fault on vopen with the same five figures.

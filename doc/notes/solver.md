@@ -93,7 +93,8 @@ ff_cold before the kick, and the second CI run (commit 32b7028) stopped at the s
 copies of that deck (taken from the first CI run's folder, extracted) with the clock's first edge
 moved by 0.1, 0.2 and 0.3 ns ran through and read vopen 3.710 V each, so one run of four
 stopped, and the figure the stopped run lacks is about 3.71 V against the 2.75 V limit. As before,
-we keep the deck as it is and vopen keeps a 'tool:' row for the stop.
+we kept the deck as it was and vopen kept a 'tool:' row for the stop, until the count of the
+next section.
 
 ## The core bench at ff_cold: counted over shifted runs, 1 fF on every node
 
@@ -129,3 +130,20 @@ pump's nodes (each stage capacitor is about 2 pF, each kick capacitor about 40 f
 clock nets (tens of fF), but it is a solver aid, not a part of the circuit. One run in twelve
 still stops, so the ff_cold run can stop again if a change moves its edges: then vopen goes
 back to pending with a 'tool:' reason, as before.
+
+## The reg bench's operating point needs ngspice's transient fallback
+
+**Seen.** signoff notes in every CI run that an operating point of the reg bench converged only by
+ngspice's transient fallback; in the run of 28113ec all twenty reg runs printed that gmin and
+source stepping failed and the transient operating point then succeeded.
+
+**Cause.** The bench's own timer, not the macro: the nodes seen and elapsed are each a 1 nF
+capacitor fed by a behavioural current, with no DC path, and ngspice reports 'singular matrix:
+check node seen'. An op-only copy of the CI run's tt deck (scratch, 2026-12-26) with 1 GOhm from
+each of the two nodes to ground converged at once, with no stepping.
+
+**What stands.** Not mended yet: the change moves every reg run's time grid, so it needs the
+twenty reg runs again (about 15,000 CPU s), and the fallback's result is the one the bench wants
+(both timer nodes at 0 V until REG rises: at tt the load step falls at 9.419 us, 3.006 us
+after the first REG rise at 6.413 us, as the bench sets it). It is to be
+taken with the next change of the reg bench, with its cost measured then.
