@@ -85,7 +85,7 @@ stated.
 The CI verdicts, run of 28113ec: signoff/nicop.toml SIGNOFF PASS (lock, spec 20 of 20, faults 2
 of 2) and signoff/nicop_core.toml SIGNOFF PASS (lock, DRC, LVS, extraction, spec, faults 2 of 2).
 The earlier runs of 08a8e22 and 32b7028 (same circuit) failed on the core bench's ff_cold run,
-which stopped in the solver; the core bench now has 1 fF on every node in place of 100 aF, which
+which stopped in the solver (08a8e22 also on a deck error in atest and the model bench); the core bench now has 1 fF on every node in place of 100 aF, which
 cut the stops in shifted copies of that deck from eight of twelve to two of twenty-four (solver
 note) and lowered vopen by 7 to 9 mV. The run took 1 h 38 min of wall time and 32,319 CPU s
 (user): CI is far from the specification's aim of 30 minutes, which stands in signoff/pending

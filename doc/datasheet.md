@@ -99,8 +99,9 @@ and C from a charge run, and compares the model's start-up with the macro's on t
 | ff_cold | 6.686 V | 110.3 kOhm | 45.14 pF | 4.792 us | 4.535 us | -5.4 % |
 | ff_hot | 8.358 V | 149.1 kOhm | 45.17 pF | 4.893 us | 4.785 us | -2.2 % |
 
-*Model bench in the CI runs of commits 32b7028 and 28113ec (the same figures), core extracted, the other blocks schematic; Voc,
-Rout and C from the transistors, the start-up of the model from Icarus.*
+*Model bench in the CI runs of commits 32b7028 and 28113ec (the same figures), core extracted,
+the other blocks schematic; Voc, Rout and C from the transistors, the start-up of the model from
+Icarus.*
 
 Voc is the line through the start-up range, so it lies far above what the pump reaches open loop
 (3.37 V at 5 uA at tt): the model serves start-up and regulation, not the unregulated output.

@@ -73,7 +73,7 @@ in place of five core runs, and the faults of nicop.toml took 1,294 s of wall ti
 ## The run of 28113ec
 
 The CI run of commit 28113ec (`.ci/run` on a clean clone with an empty HOME, eight cores, nothing
-else running) took 1 h 38 min of wall time and 32,319 CPU s (user), with both configurations at
+else running but two op-only scratch runs of the reg deck, about 3 s in all) took 1 h 38 min of wall time and 32,319 CPU s (user), with both configurations at
 SIGNOFF PASS. Its decks for signoff/nicop.toml are those of 32b7028 (a comment and the model's
 defaults aside) and gave the same figures, yet
 every bench's runs took longer (times from the run folders, eight runs at once):

@@ -12,8 +12,8 @@ with nodes held far from where the supplies put them is hard to find, and the on
 **Fix.** Every bench runs with method = gear and reltol = 1e-4 (set once in signoff/nicop.toml).
 Decks that start near regulation (core, atest, modes) ramp both supplies from 0 in 20 ns, so the
 operating point is the easy one with every gate off and the .ic nodes held; EN rises 1 ns after
-the supplies, so every flip-flop starts from reset. They also carry a 100 aF shunt on every node (the core bench 1 fF, last section)
-(`.option cshunt=1e-16`). The ramp alone, with a 10 aF shunt, still stopped at 0.41 us; in 1.5 us
+the supplies, so every flip-flop starts from reset. They also carry a 100 aF shunt on every node
+(`.option cshunt=1e-16`; the core bench 1 fF since 2026-12-26, see below). The ramp alone, with a 10 aF shunt, still stopped at 0.41 us; in 1.5 us
 trials of the core deck at tt the ramp with no shunt and the ramp with a 100 aF shunt both ran
 through that edge, while loose abstol and vntol (1e-10, 1e-5) stopped at the next clock edge.
 
@@ -102,7 +102,7 @@ next section.
 32b7028, full 8 us, 100 aF on every node) with the clock's first edge moved by 0.4 to 1.1 ns:
 seven stopped, between 6.81 and 7.76 us. With the CI run's own deck and the three copies above,
 eight of twelve stopped. Every stop was reported at xwells.xq0 (switch 0's well PNP: emitter VDD,
-base node 1) and fell 3.1 to 3.3 ns after a rising edge of the bench clock, one fixed edge of
+base node 1) and fell 3.1 to 3.3 ns after the start of a rising edge of the bench clock (all ten stops), one fixed edge of
 the pump's cycle, so the ff_cold stop is not a rare accident of one time grid but a point where
 Newton fails most times it is met. A copy of the 0.6 ns deck that saved the PNP's currents and
 junction voltages from 6.7 us up to its stop (6.8137 us) shows nothing in the PNP itself: node 1
@@ -125,10 +125,10 @@ of wall time in the CI run. The change costs at most about 10 % of a core run.
 
 **What stands.** The core bench takes 1 fF on every node; no other bench changes, since none of
 them stopped in the last CI run and each change of option costs CPU time (at the core bench's
-10 %, reg would pay about 1,300 s; not measured). One fF beside the extracted wiring of every net is small against the
-pump's nodes (each stage capacitor is about 2 pF, each kick capacitor about 40 fF) and the
-clock nets (tens of fF), but it is a solver aid, not a part of the circuit. One run in twelve
-still stops, so the ff_cold run can stop again if a change moves its edges: then vopen goes
+10 %, reg would pay about 1,300 s; not measured). One fF beside the extracted wiring of every
+net is small against the pump's nodes (each stage capacitor is about 2 pF, each kick capacitor
+about 40 fF) and the clock nets (tens of fF), but it is a solver aid, not a part of the circuit.
+One run in twelve still stops, so the ff_cold run can stop again if a change moves its edges: then vopen goes
 back to pending with a 'tool:' reason, as before.
 
 ## The reg bench's operating point needs ngspice's transient fallback
