@@ -67,6 +67,10 @@ xdivhi tophi inphi 0 nicop_div
 xhi inphi innhi en outhi vddc 0 nicop_cmp
 xloadhi outbhi outhi vdrv 0 sg13g2_inv_1
 
+* 1 fF on every node, a solver aid: without it 13 of 24 ff_cold runs with the INP steps moved in
+* 0.1 ns steps stopped on 'timestep too small' as the comparators switched at 11.5 us; with 100 aF
+* two did, with 1 fF none (solver note)
+.option cshunt=1e-15
 .tran 2n 14.5u
 .save v(inp) v(inn) v(out) v(half) v(ref) v(en) i(vsupply) v(xcmp.d1) v(xcmp.d2) v(xcmp.tail)
 + @n.xcmp.xmtail.nsg13_lv_nmos[ids]

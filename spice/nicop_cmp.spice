@@ -6,7 +6,7 @@
 xenable enb EN VDD VSS sg13g2_inv_1
 
 * reference current, about 1.2 uA at tt
-* ten rppd units of 125 um (1.25 MOhm in all) rather than one long strip, for a compact layout;
+* ten rppd units of 125 um (about 0.64 MOhm in all at tt) rather than one long strip, for a compact layout;
 * pc, two units down, biases the cascodes. Three units down left the input pair 0.06 V of Vds at
 * ff, 1.08 V and 105 C (triode); two give it 0.10 V there and still leave the PMOS sources 0.16 V
 * at ss_cold
