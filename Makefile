@@ -20,14 +20,25 @@ sim: plot-tools
 bench:
 	$(SIGNOFF) sim signoff/nicop.toml $(BENCH) --corner $(CORNER) --samples 0
 
-# CI: the own measures' tests, then every configuration, whole; the open rows are printed
-# whatever the verdict, and a failed test or a SIGNOFF FAIL or ERROR (non-zero exit) fails the target
+# CI: the own measures' tests, then every configuration, whole and side by side, so that the core's
+# runs and its faults fill the cores while the macro's longest runs finish. The first configuration
+# prints as it runs; the others' logs are printed whole once they have ended, then the open rows. A
+# failed test or a SIGNOFF FAIL or ERROR (non-zero exit) of any configuration fails the target.
+JOBS ?= $(shell nproc)
+LATER_CONFIGS := $(wordlist 2,$(words $(CONFIGS)),$(CONFIGS))
+
 test:
 	@status=0; $(MAKE) --no-print-directory unit || status=1; \
 	$(MAKE) --no-print-directory layout rules || status=1; \
-	for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || status=1; \
+	mkdir -p build/ci; pids=; \
+	for config in $(LATER_CONFIGS); do \
+	  $(SIGNOFF) run $$config -j $(JOBS) > build/ci/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	echo "== signoff run $(firstword $(CONFIGS))"; \
+	$(SIGNOFF) run $(firstword $(CONFIGS)) -j $(JOBS) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(LATER_CONFIGS); do \
+	  echo "== signoff run $$config"; cat build/ci/$$(basename $$config .toml).log; \
 	done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
