@@ -67,3 +67,23 @@ deck put its share of the peak supply current at about 0.1 mA at ff. The vertica
 pull-up's drain junction forms when a gate rises above its well is not modelled in the schematic's
 MOS devices; the core bench prints the largest such forward bias (fwd_bias_max), which fell with
 the kick.
+
+## The pull-up drains over their wells
+
+**Seen.** The design review of the built macro found that the kick lifts each switch gate above the
+well of its gate-inverter PMOS (the node after the switch), so that PMOS's drain junction is forward
+biased and forms a vertical PNP into the substrate, which nicop_wells does not carry.
+
+**Measured.** A scratch copy of the core bench at ff_hot (extracted core, commit 086c4ae's circuit),
+with a pnpMPA added inside the core on each of the four pull-up drains (emitter the drawn drain,
+1.36 um2 and 8.68 um; a share of the well as collector), gave a gate-over-well bias of at most
+0.455 V over the window and a mean collector current between -3 and +1 nA on each, most of it the
+displacement current of the well's swing. The same PNP alone at ff's HBT corner and 105 C carries
+4.2 nA at 0.45 V, 47 nA at 0.53 V and 0.97 uA at 0.63 V (0.9 pA to 9 pA at -40 C), and the bias
+lasts a few ns of each 50 ns period.
+
+**What stands.** The drains get no PNP: at ff_hot their substrate current is tens of nA for a few ns
+a cycle at most, against the 5 uA load and the switch wells' own PNPs. Adding them would have put
+four ports on the drawn core for no figure that moves. The core bench now prints gate_fwd_max
+apart from fwd_bias_max at every corner, so a change that drives the gates further over their
+wells shows.
