@@ -3,8 +3,9 @@
 * nicop_core runs with CMP held low, so the pump is never stopped. VOUT carries {iload} (5 uA),
 * 20 pF and both dividers. VOUT starts at 2.7 V, below the 2.75 V limit, with the pump nodes at
 * values that match it, so a reading that has not finished settling can only be low. EN rises at
-* 22 ns, and the ready counter lets the pump run 16 clock periods later (0.8 us).
-* Figures, over the final window of 40 whole clock periods (5.9 us to 7.9 us):
+* 22 ns, and the ready counter lets the pump run 16 clock periods later (0.8 us). The run ends at
+* 5.4 us, not 8 us: VOUT still rises there, so vopen reads lower than a longer run's, never higher.
+* Figures, over the final window of 10 whole clock periods (4.9 us to 5.4 us):
 *   vout_5u           lowest VOUT: with the start below the limit, both unfinished settling and
 *                     ripple can only lower it
 *   vout_avg          mean VOUT
@@ -12,7 +13,9 @@
 *                     per us: what is left of the settling
 *   vout_end          VOUT at the end of the window
 *   vnode4_max        highest pump node 4
-*   fwd_bias_max      largest source-to-well forward bias of any pump PMOS
+*   fwd_bias_max      largest source-to-well forward bias of the switches, start-up diodes and
+*                     output diode
+*   gate_fwd_max      largest forward bias of a gate-inverter pull-up drain over its well
 
 .include ../spice/nicop.spice
 
@@ -64,9 +67,11 @@ iload VOUT 0 {iload}
 
 * 1 fF on every node, a solver aid: with 100 aF, eight of twelve ff_cold runs with the clock's
 * first edge moved in 0.1 ns steps stopped on 'timestep too small' (reported at switch 0's well
-* PNP, 6.8 to 7.8 us); with 1 fF two of twenty-four did, at up to 10 % more CPU time (solver note)
+* PNP, 6.8 to 7.8 us); with 1 fF two of twenty-four did, both after 5.4 us, at up to 10 % more CPU
+* time (solver note). A truncation tolerance of 20 would take 30 % fewer time points, but six of
+* seven shifted runs at the crossing ff_cold_passive_slow stopped with it (solver note): kept at 7.
 .option cshunt=1e-15
-.tran 1n 8u 0 2n
+.tran 1n 5.4u 0 2n
 
 .control
 run
@@ -76,17 +81,17 @@ let n3 = v(n3)
 let n4 = v(n4)
 
 * output over whole clock periods
-meas tran vout_5u min v(VOUT) from=5.9u to=7.9u
-meas tran vout_avg avg v(VOUT) from=5.9u to=7.9u
-meas tran vout_a avg v(VOUT) from=5.9u to=6.9u
-meas tran vout_b avg v(VOUT) from=6.9u to=7.9u
-let vout_slope_mv_us = (vout_b - vout_a) * 1e3
+meas tran vout_5u min v(VOUT) from=4.9u to=5.4u
+meas tran vout_avg avg v(VOUT) from=4.9u to=5.4u
+meas tran vout_a avg v(VOUT) from=4.9u to=5.15u
+meas tran vout_b avg v(VOUT) from=5.15u to=5.4u
+let vout_slope_mv_us = (vout_b - vout_a) * 4e3
 print vout_slope_mv_us
-meas tran vout_end find v(VOUT) at=7.9u
-meas tran vnode4_max max n4 from=5.9u to=7.9u
+meas tran vout_end find v(VOUT) at=5.4u
+meas tran vnode4_max max n4 from=4.9u to=5.4u
 
-* source-to-well forward bias: switch sources and start-up diodes on the node before,
-* inverter PMOS drains on the gate, output diode on n4, each against its well
+* source-to-well forward bias: switch sources and start-up diodes on the node before, output
+* diode on n4, each against its well
 let fb = v(vdd) - n1
 let b = n1 - n2
 let fb = fb + (b gt fb) * (b - fb)
@@ -96,15 +101,18 @@ let b = n3 - n4
 let fb = fb + (b gt fb) * (b - fb)
 let b = n4 - v(VOUT)
 let fb = fb + (b gt fb) * (b - fb)
-let b = v(xcore.xpump.g0) - n1
-let fb = fb + (b gt fb) * (b - fb)
+meas tran fwd_bias_max max fb from=4.9u to=5.4u
+
+* gate-inverter pull-up drains over their wells, which the kicks drive: these have no PNP beside
+* the core, since their substrate current stays in the nA (design note on the turn-off kick)
+let gb = v(xcore.xpump.g0) - n1
 let b = v(xcore.xpump.g1) - n2
-let fb = fb + (b gt fb) * (b - fb)
+let gb = gb + (b gt gb) * (b - gb)
 let b = v(xcore.xpump.g2) - n3
-let fb = fb + (b gt fb) * (b - fb)
+let gb = gb + (b gt gb) * (b - gb)
 let b = v(xcore.xpump.g3) - n4
-let fb = fb + (b gt fb) * (b - fb)
-meas tran fwd_bias_max max fb from=5.9u to=7.9u
+let gb = gb + (b gt gb) * (b - gb)
+meas tran gate_fwd_max max gb from=4.9u to=5.4u
 .endc
 
 .end

@@ -21,10 +21,12 @@
 bdone done 0 v=v(elapsed) - {(t5 + t0)*1e6}
 
 .save v(VOUT) v(REG) v(EN) v(loadon) v(done)
-* reltol 1e-3 in place of reg's 1e-4, since no edge current is read here: VOUT's extremes moved
-* by under 1 mV at tt, for 56 % less CPU time. The 1 fF on every node is a solver aid: without
-* it one of 24 shifted mismatch copies stopped at switch 0's well PNP (1.02 us), with it none did.
-.option reltol=1e-3 trtol=20 cshunt=1e-15
+* reltol 3e-4 in place of reg's 1e-4, since no edge current is read here, with 1 fF on every node
+* as a solver aid: on sample 4, 685 CPU s against 1,069 s under reg's setting, with vout_min
+* 0.5 mV lower and vout_max 2.8 mV higher; none of 24 mismatch copies (seeds 1 to 24, the clock's
+* first edge moved by 0 to 2.3 ns) stopped. reltol 1e-3 had passed such a count and then
+* stopped in sample 4 at 1.19 us, at switch 0's well PNP (solver note).
+.option reltol=3e-4 trtol=20 cshunt=1e-15
 .tran 0.1n 22u 0 0.5n
 
 .control

@@ -39,8 +39,10 @@ vhold VOUT 0 {vhold}
 .ic v(xcore.xpump.g3)={max(vhold-vdd, vdd-0.5)}
 
 .save i(vhold) i(vdiv)
-* 100 aF on every node, as in the core bench
-.option cshunt=1e-16
+* 100 aF on every node, as in the core bench. A truncation tolerance of 20 in place of 7 takes a
+* quarter less CPU time and moved the pump current by 0.35 % at tt. None of twenty-four shifted
+* ff_cold runs at either hold voltage stopped with it.
+.option cshunt=1e-16 trtol=20
 .tran 1n 1.82u 0 2n
 
 .control

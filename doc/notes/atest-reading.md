@@ -29,4 +29,25 @@ ripple) it read -1.578 % against the exact -1.608 %, and 5.99 us against 5.97 us
 | ss_cold, test divider 2 % low (fault patch) | -0.75 % (review run) | -1.999 %, tau 8.59 us |
 
 The bench is also shorter: 7.5 us in place of 10 us. The 2 % slip is the configuration's
-[[fault]] atest_divider_slip, which CI runs at every corner.
+[[fault]] atest_divider_slip, which CI ran at every corner on this bench up to commit 7f83a2e.
+
+## A shorter span, tried and dropped; the slip fault on a DC bench
+
+**Tried.** To cut CI's CPU time, a copy of the bench fitted four 0.75 us intervals from 1.5 us
+(a 4.5 us run, 40 % shorter). At tt it read -0.023 % (scratch runs, core extracted as in
+CI), and the slip fault -2.03 % at tt and -1.97 % at ss_cold. At the crossing
+ff_cold_passive_slow the fit found no settling to work on and printed no figure. Over the same
+run at that crossing, six 0.75 us intervals from 1.5 us read -0.15 %, five -0.96 %, four from
+2.25 us -0.48 %, and the bench's own six 1 us intervals -0.245 %: the fit needs about six
+intervals of roughly one settling time each before it is steady.
+
+**What stands.** The bench keeps its six 1 us intervals from 1.5 us (7.5 us), with a truncation
+factor of 20 in place of 7 (solver note, with its count). The slip fault, which reran five of
+these runs in every CI run after the configuration's rows had ended, is aimed at a bench of its
+own, atestdc: the macro idle with VOUT held at 2.5 V and TM high, ATEST into 1 GOhm, 5 us from
+initial conditions, with the project's row atest_dc to the atest row's limits. It reads the same
+static ratio that the fit extrapolates to: -0.030 % at tt against atest's -0.023 % (scratch runs,
+2026-12-27), -0.018 to -0.042 % over the five corners, and -2.017 to -2.040 % with the slip patch
+in, about 10 CPU s a corner. The atest row still reads the ratio in operation, with the pump's
+ripple and the mux, at every corner and over the ten mismatch samples.
+

@@ -1,8 +1,9 @@
 # The crossings of the ranges
 
 Each block's shortest bench ran once at four corners that the five sign-off corners leave out
-(sweeps/crossings.toml, `make crossings BENCH=...`), with the drawn core extracted. They are
-outside CI. The corner names give process, temperature, supply and the passives.
+(sweeps/crossings.toml, `make crossings BENCH=...`), with the drawn core extracted and the other
+blocks on their schematics. They are outside CI. The corner names give process, temperature,
+supply and the passives.
 
 | crossing | process | supply | temperature | rhigh, rppd | MIM |
 |---|---|---|---|---|---|
@@ -11,68 +12,101 @@ outside CI. The corner names give process, temperature, supply and the passives.
 | ss_cold_passive_fast | ss | 1.08 V | -40 C | bcs | wcs |
 | ff_cold_passive_slow | ff | 1.32 V | -40 C | wcs | bcs |
 
-Every figure below is from one `signoff sim` run of the commit after the logic row was drawn
-(extracted core; the other blocks schematic). The comparator's cascode bias was changed after
-these runs (below); the cmp rows give both.
+These runs are of the circuit with the switches' turn-off kick, as it stands after the CI-time
+work of 2026-12-26 and 2026-12-27: one `signoff sim sweeps/crossings.toml BENCH --corner X` each,
+on the decks that CI runs. reg, clkbuf and cmp ran on the decks of commit 7f83a2e (2026-12-26),
+whose circuit and those three decks the later commits leave as they are; core, atest and atestdc
+ran on their final decks (2026-12-27). The earlier version of this note, from before the kick,
+is in the history; its vopen and atest stops no longer occur.
 
-## Whole macro (reg) and test mode (atest)
+## Whole macro (reg)
 
-| crossing | start-up | VOUT min / max | ripple | ipeak | node peak | atest |
-|---|---|---|---|---|---|---|
-| ss_cold_hv | 5.66 us | 2.456 / 2.543 V | 86.4 mV | 0.874 mA | 3.284 V | -0.090 % |
-| ff_hot_lv | 7.61 us | 2.438 / 2.523 V | 76.1 mV | 0.711 mA | 3.028 V | -0.007 % |
-| ss_cold_passive_fast | 8.00 us | 2.454 / 2.521 V | 60.6 mV | 0.607 mA | 3.179 V | stopped on 'timestep too small' at 2.74 us (pnpMPA of switch 0) |
-| ff_cold_passive_slow | 5.40 us | 2.456 / 2.543 V | 87.1 mV | 1.178 mA | 3.217 V | +0.065 % |
+| crossing | start-up | VOUT min / max (5 and 0 uA) | ripple | ipeak | node peak | 10 uA: min / max, ripple | CPU s |
+|---|---|---|---|---|---|---|---|
+| ss_cold_hv | 5.29 us | 2.454 / 2.542 V | 79.6 mV | 1.071 mA | 3.274 V | 2.441 / 2.527 V, 85.2 mV | 1,159 |
+| ff_hot_lv | 6.79 us | 2.439 / 2.521 V | 79.8 mV | 0.842 mA | 3.032 V | 2.430 / 2.513 V, 75.7 mV | 1,098 |
+| ss_cold_passive_fast | 7.46 us | 2.455 / 2.520 V | 64.2 mV | 0.651 mA | 3.185 V | 2.447 / 2.510 V, 58.1 mV | 1,392 |
+| ff_cold_passive_slow | 5.04 us | 2.454 / 2.538 V | 76.4 mV | 1.532 mA | 3.205 V | 2.444 / 2.533 V, 82.8 mV | 972 |
 
-Every regulated row holds at every crossing. The node peak at ss_cold_hv, 3.284 V, is the
-highest of all runs: the 3.3 V limit applies at the fast corner only, but a slow part at the high
-supply comes within 16 mV of it.
+Every row of reg holds at every crossing, with no stop. The node peak at ss_cold_hv, 3.274 V, is
+the highest of all runs: the 3.3 V limit applies at the fast corner only, but a slow part at the
+high supply comes within 26 mV of it (the review's run on 086c4ae read 3.275 V).
+
+## Test mode (atest, atestdc)
+
+| crossing | atest (settled ratio, fit) | settling time constant | atestdc (static ratio) | atest CPU s |
+|---|---|---|---|---|
+| ss_cold_hv | +0.024 % | 8.72 us | -0.042 % | 522 |
+| ff_hot_lv | +0.022 % | 3.65 us | -0.019 % | 483 |
+| ss_cold_passive_fast | +0.015 % | 5.33 us | -0.026 % | 548 |
+| ff_cold_passive_slow | -0.245 % | 9.64 us | -0.043 % | 445 |
+
+The atest CPU times are from runs with eight or more others at once. A shorter atest deck (four
+0.75 us intervals) found no settling to fit at ff_cold_passive_slow; the bench keeps its six 1 us
+intervals (atest-reading note).
 
 ## Clock buffer (clkbuf)
 
-| crossing | gap / stagger | narrowest pulse | slowest plate (5-95 %) | block peak |
-|---|---|---|---|---|
-| ss_cold_hv | 5.63 / 3.99 ns | 14.3 ns | 7.02 ns | 0.996 mA |
-| ff_hot_lv | 5.27 / 3.10 ns | 14.0 ns | 12.8 ns | 0.877 mA |
-| ss_cold_passive_fast | 8.15 / 4.77 ns | 9.8 ns | F4 never reaches 95 % within its pulse | 0.692 mA |
-| ff_cold_passive_slow | 4.79 / 3.54 ns | 15.7 ns | 5.76 ns | 1.27 mA |
+| crossing | gap / stagger | narrowest pulse | block peak |
+|---|---|---|---|
+| ss_cold_hv | 5.68 / 3.95 ns | 14.3 ns | 1.27 mA |
+| ff_hot_lv | 5.30 / 3.07 ns | 14.0 ns | 1.01 mA |
+| ss_cold_passive_fast | 8.20 / 4.71 ns | 9.8 ns | 0.69 mA |
+| ff_cold_passive_slow | 4.82 / 3.51 ns | 15.7 ns | 1.82 mA |
 
 At ss_cold_passive_fast the larger MIM of the stage capacitor (cap wcs) slows F4, and F4's high
-pulse is only about 10 ns there, because the non-overlap gap (8.2 ns) and the stagger (4.8 ns)
-take half of the 25 ns half period. F4 then falls before it settles, so stage 4 moves less charge
-a cycle. The regulated rows still hold there (above). It is one more reason for the weak
-unregulated output at the slow corners (vopen, signoff/pending): the gap and stagger scale with
-the slow gates and rhigh, and a shorter gap at the slow corners is part of the next pump change.
+pulse is only about 10 ns there, because the non-overlap gap (8.2 ns) and the stagger (4.7 ns)
+take half of the 25 ns half period. F4 falls before it reaches 95 %, so the bench's settling
+figures, which rest on that instant, are not printed there, and stage 4 moves less charge a
+cycle. The regulated rows still hold at that crossing (reg, above), and the unregulated output is
+2.995 V (core, below). The case cannot be a row: the configuration's corners move the passives
+with the transistors. It stands in signoff/pending (passives:clkbuf_f4).
+
+The block peak, the clock buffer's own supply peak with ideal plates, is no row; the macro's
+ipeak at the same crossings is in the reg table.
 
 ## Comparator (cmp)
 
-| crossing | offset | hysteresis | delay | pair Vds at 0.833 / 0.9 V, cascode bias three units down | the same, two units down |
+| crossing | offset | hysteresis | delay | pair Vds at 0.833 V | bias ready |
 |---|---|---|---|---|---|
-| ss_cold_hv | -0.42 mV | 8.0 mV | 18 ns | 0.494 / 0.431 V | 0.552 / 0.490 V |
-| ff_hot_lv | -1.29 mV | 10.3 mV | 24 ns | 0.061 / 0.023 V | 0.103 / 0.052 V |
-| ss_cold_passive_fast | -0.17 mV | 7.6 mV | 20 ns | 0.326 / 0.266 V | 0.367 / 0.305 V |
-| ff_cold_passive_slow | -0.90 mV | 7.2 mV | 18 ns | 0.381 / 0.318 V | 0.447 / 0.384 V |
+| ss_cold_hv | -0.39 mV | 7.98 mV | 19.5 ns | 0.553 V | 0.46 us |
+| ff_hot_lv | -0.97 mV | 10.34 mV | 26.1 ns | 0.102 V | 0.50 us |
+| ss_cold_passive_fast | -0.10 mV | 7.68 mV | 22.3 ns | 0.366 V | 0.44 us |
+| ff_cold_passive_slow | -0.87 mV | 7.15 mV | 18.6 ns | 0.446 V | 0.40 us |
 
-At ff_hot_lv the input pair ran with 0.06 V of Vds, in triode: its threshold is low, so the tail
-sits high, and the low supply pulls the folded cascodes' bias down. The comparator still worked
-(offset, hysteresis and delay above), but with no margin. We moved the cascode bias tap one rppd
-unit up. At the five sign-off corners that gives 0.334 V of pair Vds at tt, 0.365 V at ss_cold,
-0.203 V at ss_hot (0.161 V before), 0.447 V at ff_cold and 0.287 V at ff_hot at 0.833 V, and the
-PMOS current sources keep at least 0.16 V (ss_cold). The offset sigma over 30 samples at tt is
-1.00 mV (1.01 mV before). The single run at ff_cold stopped on 'timestep too small' at 11.5 us,
-after its pair Vds was read and before its offset, so ff_cold has no offset figure for the new bias.
+The bench carries 1 fF on every node since 2026-12-26 (solver note) and runs through at all five
+sign-off corners and all four crossings. At ff_hot_lv the input pair keeps 0.10 V of Vds at the
+0.833 V reference (0.05 V at 0.9 V common mode), low but above the 0.06 V that the bias tap move
+of the first crossings run mended; offset, hysteresis and delay are in family with the other
+crossings. The bias is ready within 0.50 us everywhere, inside the 0.8 us ready count.
 
 ## Pump core (core)
 
-vopen is the lowest VOUT over the bench's last 2 us, and the slope is what is left of the settling.
+vopen is the lowest VOUT over the bench's last 0.5 us (4.9 to 5.4 us), from a start at 2.7 V.
 
-| crossing | vopen | slope | node 4 peak |
-|---|---|---|---|
-| ss_cold_hv | 2.145 V | +348 mV/us, still rising fast | 3.568 V |
-| ff_hot_lv | 2.893 V | +16 mV/us | 3.384 V |
-| ss_cold_passive_fast | 2.231 V | -24 mV/us | 2.870 V |
-| ff_cold_passive_slow | 3.461 V | +28 mV/us | 4.079 V |
+| crossing | vopen | slope | node 4 peak | source-to-well / gate-drain-to-well forward bias | CPU s |
+|---|---|---|---|---|---|
+| ss_cold_hv | 3.504 V | +134 mV/us | 4.256 V | 0.697 / 0.566 V | 672 |
+| ff_hot_lv | 2.995 V | +60 mV/us | 3.502 V | 0.482 / 0.402 V | 550 |
+| ss_cold_passive_fast | 2.995 V | +58 mV/us | 3.666 V | 0.647 / 0.484 V | 646 |
+| ff_cold_passive_slow | 3.526 V | +129 mV/us | 4.199 V | 0.621 / 0.533 V | 567 |
 
-The unregulated output is short at both slow crossings, as at ss_cold (signoff/pending, vopen).
-The node peaks of the unregulated core (clock never stopped) are no row: in the macro the
-comparator stops the pump at 2.5 V, and reg's node peak stays within 3.284 V (above).
+The unregulated output meets the 2.75 V of vopen at every crossing. The node peaks of the
+always-clocked core are no row: in the macro the comparator stops the pump at 2.5 V, and reg's node
+peak stays within 3.274 V (above).
+
+**A stop at ff_cold_passive_slow, mended.** With a truncation factor of 20, which would have cut
+the core bench's time points by 30 % and ran 24 shifted ff_cold copies through, the run at
+ff_cold_passive_slow stopped on 'timestep too small' at 5.16 us, reported at switch 0's well PNP,
+and so did five of six copies with the clock's first edge moved by 0.1 to 0.6 ns. A truncation
+factor of 7 ran the two copies that had stopped first through, and the core bench keeps 7 (solver
+note). The crossing cannot be a row (the passives against the transistors), so the case stands in
+signoff/pending (passives:core_solver) as one that only this note's run holds.
+
+## What the crossings add to the lists
+
+- clkbuf at ss_cold_passive_fast: F4 falls before 95 %; pending, passives:clkbuf_f4.
+- core at ff_cold_passive_slow: stopped under a truncation factor of 20, runs under 7; pending,
+  passives:core_solver.
+- The crossings at the supply's ends (ss_cold_hv, ff_hot_lv) met every row with no stop, so no
+  row with `at` was added.

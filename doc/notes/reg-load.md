@@ -27,3 +27,17 @@ one before the step; the deck prints its start, end and number of periods. The r
 after the step, so each run is as long as its own start-up needs: at tt (schematic, signoff sim of
 this change) the window ran from 8.16 to 10.52 us over 3 periods, with ipeak 1.179 mA, ripple
 73.1 mV and idd 80.2 uA, and the run ended at 13.7 us in place of 20 us.
+
+**The 10 uA rows and the mismatch rows in their own runs.** The stretch rows at 10 uA had five reg
+runs of their own and the mismatch rows ten more, each repeating the whole start-up: 15 of reg's
+20 runs a CI run. Now the load steps on to 10 uA 2.5 us after the step to 0 uA, and the 10 uA rows
+read that third window of the five corner runs: min and max from the step to the end, the droop
+after it included, and ripple over the whole burst periods from the first REG rise after the step
+to the last. The 5 uA and 0 uA figures end at the step to 10 uA. The window lasts 3 us, two burst
+periods at ss_hot (1.10 to 1.27 us at 10 uA, the slowest corner), so one whole period falls in it
+whatever the burst's phase at the step. A 5 us window reads deeper at ss_hot, where the third
+burst after the step dipped lowest: 2.4272 V against 2.4382 V and 84.6 against 73.3 mV of ripple
+(scratch runs of the same deck at t10 = 5 us and 3 us). Both meet the stretch limits, which gate
+nothing, and the shorter window saves about 2 us of the macro a corner. The mismatch rows read
+regmc, which shares reg's stimulus (benches/reg_stimulus.inc) and stops at the step to 10 uA, under
+a looser solver setting (solver note).

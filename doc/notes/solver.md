@@ -142,8 +142,126 @@ capacitor fed by a behavioural current, with no DC path, and ngspice reports 'si
 check node seen'. An op-only copy of the CI run's tt deck (scratch, 2026-12-26) with 1 GOhm from
 each of the two nodes to ground converged at once, with no stepping.
 
-**What stands.** Not mended yet: the change moves every reg run's time grid, so it needs the
-twenty reg runs again (about 15,000 CPU s), and the fallback's result is the one the bench wants
-(both timer nodes at 0 V until REG rises: at tt the load step falls at 9.419 us, 3.006 us
-after the first REG rise at 6.413 us, as the bench sets it). It is to be
-taken with the next change of the reg bench, with its cost measured then.
+**Fix.** Each of the two nodes has 1 GOhm to ground (benches/reg_stimulus.inc, shared by reg and
+regmc), a leak of 1e-5 of the timer's current. An op-only copy of the tt deck then converged at
+once with no stepping, and no reg or regmc run since has used the fallback. On the same 11.92 us of
+the tt deck the point count did not move (60,149 before, 60,048 after), and every figure up to the
+step to 10 uA agreed within 0.1 mV, 0.03 mV of ripple and 0.01 uA of idd; ipeak read 0.5 % higher,
+since its edge peak falls on another time point (below).
+
+## The comparator bench at ff_cold
+
+**Seen.** The comparator bench stopped on 'timestep too small' at 11.51 us at ff_cold (reported at
+enr, the input of the bench's EN buffer), about 15 ns after the INP step at 11.5 us, when the three
+comparators of the bench switch together, so offset and delay were not printed there.
+
+**Counted.** Copies of that ff_cold deck (schematic, scratch runs of commit 086c4ae's circuit) with
+the INP source's whole waveform moved by 0 to 2.3 ns in 0.1 ns steps: 13 of 24 stopped, all but one
+at 11.515 to 11.517 us (one at 13.66 us, as VREF ramps down). With 100 aF on every node two of 24
+stopped (3.94 us, innlo); with 1 fF none did, and the run took 13 to 19 CPU s against 9 to 16 s.
+
+**Fix.** The comparator bench carries 1 fF on every node, as the core bench does. It then ran
+through at all five corners and at the four crossings. Against the runs without it at tt,
+ss_cold and ff_hot, the offset moved by at most 0.03 mV, the hysteresis by 0.06 mV, and the delay
+grew by 1.0 to 1.6 ns (the shunt loads every internal node).
+
+## regmc, the mismatch copy of reg
+
+regmc reads no edge current, so it takes a looser setting than reg. Candidates on the regmc deck at
+tt, nominal, run side by side (scratch runs of commit 7f83a2e's decks):
+
+| setting | CPU s | time points | vout_min | vout_max |
+|---|---|---|---|---|
+| reg's (reltol 1e-4, trtol 20, 0.5 ns) | 747 | 60,048 | 2.44890 V | 2.53410 V |
+| reltol 3e-4, 1 ns | 484 | 34,611 | -0.6 mV | -0.2 mV |
+| reltol 1e-3 | 353 | 31,896 | +1.3 mV | +1.7 mV |
+| reltol 1e-3 and 1 fF on every node | 331 | 31,639 | -0.3 mV | -0.8 mV |
+
+Each was counted on the tt_sample_1 deck of `signoff sim ... regmc --samples 2`, in 24 copies with
+mismatch seeds 11 to 34 and the clock's first edge moved by 0 to 2.3 ns. reltol 1e-3 stopped in one
+(seed 34, 12.3 ns, at 1.02 us, reported at switch 0's well PNP); reltol 3e-4 with a 1 ns limit
+stopped in the third copy (8.06 us, the output diode's well PNP), and that count went no further;
+reltol 1e-3 with 1 fF on every node ran all 24 through, in 257 to 363 CPU s each, with vout_min
+2.4385 to 2.4608 V and vout_max 2.5244 to 2.5517 V. regmc took that last setting in commit
+7f83a2e.
+
+**Stopped in CI's own draw.** The CI run of 7f83a2e failed in signoff/nicop.toml after 5,030 s;
+the part of its output on record is the core configuration's (SIGNOFF PASS), so the failing item
+is not known from it. regmc's ten samples at tt run again from the same decks (scratch,
+`signoff sim ... regmc --samples 10`, 2026-12-27) gave sample 4 (seed 4, clock unshifted)
+'timestep too small' at 1.19 us, reported at switch 0's well PNP, as the seed-34 copy above; the
+copy run by itself stopped at the same instant, so that is one stop in 34 runs of the setting, in
+the draw that CI makes. On sample 4's deck:
+
+| setting | result | CPU s (eight or more runs at once) |
+|---|---|---|
+| reltol 1e-3, 1 fF (regmc of 7f83a2e) | stopped at 1.19 us | |
+| the same with itl4 = 50 | stopped at 1.19 us | |
+| reltol 1e-3, trtol 7, 1 fF | had not ended after 700 s; taken off | |
+| reltol 5e-4, 1 fF | ran through, vout_min 2.4484 V, vout_max 2.5361 V | 658 |
+| reltol 3e-4, 1 fF | ran through, vout_min 2.4479 V, vout_max 2.5391 V | 685 |
+| reg's (reltol 1e-4, trtol 20, no shunt) | ran through, vout_min 2.4484 V, vout_max 2.5363 V | 1,069 |
+
+**Counted again.** reltol 3e-4 with 1 fF on every node, on the tt_sample_1 deck of that run, in 24
+copies with mismatch seeds 1 to 24 and the clock's first edge moved by 0 to 2.3 ns (so the first
+copy is CI's own sample 1): none stopped, at 697 to 795 CPU s a copy with six copies and up to
+three other runs at once, vout_min 2.4376 to 2.4587 V and vout_max 2.5232 to 2.5508 V.
+
+**What stands.** regmc takes reltol 3e-4 with 1 fF. reg's own setting would be the safe one (in
+the three CI runs since the turn-off kick, 08a8e22, 32b7028 and 28113ec, reg's twenty runs, the
+same ten samples from enable among them, ran under it without a stop; before the kick two samples
+stopped in the run of 1931a78, above), but it costs about half as much again a run. A count of 24
+already passed a setting that then stopped in CI's own draw, so a count is a floor, not a proof:
+if a regmc run stops in CI, regmc goes back to reg's setting.
+
+## The edge current's reading against a 50 ps step limit
+
+**Seen.** Reg reads ipeak from the simulator's points with a 0.5 ns step limit. Copies of reg's tt and
+ff_cold decks (commit 7f83a2e's stimulus) with a 50 ps limit, stopped 0.3 us after the step to
+0 uA, read 0.9169 mA at tt and 1.5371 mA at ff_cold, against reg's 0.9230 mA (+0.66 %) and
+1.6386 mA (+6.6 %). A 0.2 ns limit read +0.70 % and +0.11 %, and trtol 7 +1.09 % and +0.13 %, so
+no setting tried came within 0.5 % of the 50 ps runs at both corners.
+
+**Cause.** The 50 ps runs do not resolve the peak either. Each strong edge's current peak is about
+100 ps wide, and at the peak the truncation error sets the step (30 to 35 ps in the 50 ps runs, 15
+to 25 ps in reg's), not the limit. A copy of the 50 ps tt deck with 2 ps steps forced over 0.3 ns
+around each strong edge (run to 7.25 us) read the second burst's four strong edges at 0.9227 to
+0.9246 mA, where the 50 ps run read 0.9148 to 0.9169 mA (0.85 % low) and reg's setting 0.9141 to
+0.9229 mA. At ff_cold reg's highest edge is the one on which REG rose: every other strong edge reads
+1.533 to 1.538 mA, while a strong plate edge that meets the comparator's trip draws about 7 % more.
+A copy of reg's own ff_cold deck with 2 ps steps forced over that edge followed reg's run point for
+point up to it and read 1.6455 mA, so that peak is real. Whether a run meets the coincidence depends
+on the trip's phase, which moves with any change of the time grid; in the 50 ps run the edges on
+which REG rose read 1.08 to 1.54 mA.
+
+**What stands.** Reg keeps its setting. Against the peaks resolved with 2 ps steps it reads 0.2 %
+low at tt and 0.4 % low on the ff_cold edge, within 0.5 %, and the highest reading, about 1.65 mA at
+ff_cold, is 17 % under the 2.0 mA limit. A 50 ps step limit is not a reference for this figure.
+
+## A truncation factor of 20 in atest, core and the model's hold runs
+
+Each of these benches reads no edge current, so each may take a looser setting once 24 copies
+with the clock's first edge moved by 0 to 2.3 ns in 0.1 ns steps run through at its weakest corner
+(scratch runs of the signoff decks, extracted core, 2026-12-26 and 2026-12-27). A truncation
+factor of 20 in place of ngspice's 7 was tried first, since reg has run under it since its
+beginning.
+
+| bench | deck counted | corner | stopped | CPU s a copy (eight or more at once) | taken |
+|---|---|---|---|---|---|
+| atest | 7.5 us, 100 aF on every node | ff_hot | 0 of 24 | 390 to 490 | yes |
+| model, hold at 1.2 V | 1.82 us, 100 aF | ff_cold | 0 of 24 | 83 to 95 | yes |
+| model, hold at 2.4 V | 1.82 us, 100 aF | ff_cold | 0 of 24 | 81 to 95 | yes |
+| core | 5.4 us, 1 fF | ff_cold | 0 of 24 | 290 to 380 | no: stopped at the crossing ff_cold_passive_slow |
+
+At tt, side by side on the atest deck (7.5 us, both runs with seven others at once), the factor
+took 24,453 time points and 503 CPU s against 34,436 and 655 s, and err_pct read -0.012 % against
+-0.085 %: the fit moves by 0.07 % of VOUT/3, against the row's 1 %. (atestdc, the static ratio,
+reads -0.030 % there.) On the model's hold run at 2.4 V the factor moved the pump current by
+0.35 %, and model_startup read 5.31 % at tt (5.31 % in the CI run of 28113ec). The core bench ran through ff_cold but stopped at the crossing
+ff_cold_passive_slow in six of seven shifted copies (5.16 us in four, 1.16 and 2.06 us in the
+others, all at switch 0's well PNP); itl4 = 50 did not help (both of two copies stopped), and
+the factor of 7 ran both through, at 524 and 537 CPU s. The core bench keeps 7 and is cut to
+5.4 us instead (its window 4.9 to 5.4 us; design of the cut in the CPU note). The model's start-up
+run, the macro from enable to 2.40 V, already ran under reg's setting; under reltol 3e-4 it
+stopped in one of eighteen copies at ff_cold, and under 2e-4 sixteen ran through before the count
+was cut short, so it keeps reg's setting.
