@@ -55,10 +55,10 @@ catest ATEST 0 20p
 .ic v(xdut.n3)={vdd+0.33} v(xdut.n4)={vstart-0.6}
 
 .save v(VOUT) v(ATEST) v(REG)
-* 100 aF on every node: without it the kit's pnpMPA stalls the step at a clock edge. A truncation
-* tolerance of 20 in place of 7 takes 29 % fewer time points at tt and moved err_pct by 0.07 %;
-* none of twenty-four shifted ff_hot runs stopped with it (solver note).
-.option cshunt=1e-16 trtol=20
+* 100 aF on every node: without it the kit's pnpMPA stalls the step at a clock edge. ngspice's
+* truncation tolerance (7) stays: 20 took 29 % fewer time points at tt, but its ff_cold run
+* stopped in CI (solver note).
+.option cshunt=1e-16
 .tran 1n 7.5u 0 2n
 
 .control

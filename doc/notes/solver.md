@@ -234,8 +234,10 @@ point up to it and read 1.6455 mA, so that peak is real. Whether a run meets the
 on the trip's phase, which moves with any change of the time grid; in the 50 ps run the edges on
 which REG rose read 1.08 to 1.54 mA.
 
-**What stands.** Reg keeps its setting. Against the peaks resolved with 2 ps steps it reads 0.2 %
-low at tt and 0.4 % low on the ff_cold edge, within 0.5 %, and the highest reading, about 1.65 mA at
+**What stands.** The bar as the review wrote it, within 0.5 % of a 50 ps run at tt and ff_cold, is
+not met (+0.66 % and +6.6 %), and no setting tried met it at both corners. Reg keeps its setting.
+Against the peaks resolved with 2 ps steps it reads 0.2 % low at tt and 0.4 % low on the ff_cold
+edge, within 0.5 %, and the highest reading, about 1.65 mA at
 ff_cold, is 17 % under the 2.0 mA limit. A 50 ps step limit is not a reference for this figure.
 
 ## A truncation factor of 20 in atest, core and the model's hold runs
@@ -248,12 +250,16 @@ beginning.
 
 | bench | deck counted | corner | stopped | CPU s a copy (eight or more at once) | taken |
 |---|---|---|---|---|---|
-| atest | 7.5 us, 100 aF on every node | ff_hot | 0 of 24 | 390 to 490 | yes |
+| atest | 7.5 us, 100 aF on every node | ff_hot | 0 of 24 | 390 to 490 | taken, then dropped: the ff_cold run stopped in the CI run of 624bbba |
 | model, hold at 1.2 V | 1.82 us, 100 aF | ff_cold | 0 of 24 | 83 to 95 | yes |
 | model, hold at 2.4 V | 1.82 us, 100 aF | ff_cold | 0 of 24 | 81 to 95 | yes |
 | core | 5.4 us, 1 fF | ff_cold | 0 of 24 | 290 to 380 | no: stopped at the crossing ff_cold_passive_slow |
 
-At tt, side by side on the atest deck (7.5 us, both runs with seven others at once), the factor
+The atest count was made at ff_hot, where an atest run had stopped before (the run of 1931a78),
+but in the CI run of commit 624bbba, the first with the factor, the ff_cold atest run stopped on
+'timestep too small' at 5.10 us (reported at node vref). So ff_hot was not the bench's weakest
+corner; the bench went back to 7, under which its ff_cold run went through in every CI run since
+the turn-off kick. At tt, side by side on the atest deck (7.5 us, both runs with seven others at once), the factor
 took 24,453 time points and 503 CPU s against 34,436 and 655 s, and err_pct read -0.012 % against
 -0.085 %: the fit moves by 0.07 % of VOUT/3, against the row's 1 %. (atestdc, the static ratio,
 reads -0.030 % there.) On the model's hold run at 2.4 V the factor moved the pump current by
