@@ -339,3 +339,124 @@ the results column gives the project's own runs.
      - reg.t_start_us, locked row startup
      - 8.00 us at ss_cold, the longest of the five corners, extracted, CI run of 08a8e22
        (9.25 us at ss_hot the longest before the kick).
+
+Review of the built macro
+-------------------------
+
+Held on commit 086c4ae, whose circuit gave SIGNOFF PASS for both configurations in the CI run of
+28113ec, by reading the project and running it on clean clones (the whole ``.ci/run``, ``make
+sim``, the comparator bench at five corners, reg cut at 3.5 us under eight solver settings, and
+the core bench at two crossings). D1, D2, D9 and F1 to F5 (a review of the plan that answered
+them) are taken up here with the minor circuit findings; D3 to D8 (the model's equation and
+comparator delay, the sequencer's window edges, the datasheet's comparison, ``make sim`` on a
+fresh clone, the older figures of this table) are the next issue's and still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 6 22 20 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - D1
+     - CI took 1 h 38 min and 32,319 CPU s (run of 28113ec) against 120 minutes; on two cores
+       about 4.5 hours. Fifteen of reg's twenty runs were the ten mismatch samples and the five
+       10 uA runs, each repeating the whole start-up.
+     - medium
+     - The 10 uA rows read a third window of reg's five corner runs; the mismatch rows read
+       regmc, reg's stimulus and first two windows from enable; solver settings bench by bench,
+       each looser one counted over 24 shifted copies; the two configurations side by side; the
+       core bench cut to 5.4 us; the divider-slip fault on a DC bench (atestdc).
+     - the CPU note, from the CI run of 8ea3022
+     - Not met: 1 h 12 min of wall time and 31,052 CPU s on eight cores (CI run of 8ea3022, both
+       configurations SIGNOFF PASS), against 1 h 38 min and 32,319 s before; on two cores about
+       4.5 hours. ci:wall_minutes stays pending with these figures (CPU note).
+   * - D2
+     - The crossings note described the pump before its turn-off kick; its stops and misses
+       were listed nowhere.
+     - medium
+     - Every block's shortest bench run again at the four crossings on the final circuit.
+     - the crossings note (single runs, 2026-12-26 and 2026-12-27, extracted core)
+     - Every row met at every crossing. Two cases stand in signoff/pending, since the passives
+       against the transistors cannot be a row: F4 of the clock buffer falls before 95 % at
+       ss_cold_passive_fast, and the core bench stopped at ff_cold_passive_slow under a
+       truncation factor of 20 (it keeps 7 and runs through there, vopen 3.526 V).
+   * - D9
+     - The comparator bench stopped at ff_cold (11.51 us, at the bench's EN buffer); offset and
+       delay were not printed there.
+     - medium
+     - 1 fF on every node of the bench (13 of 24 shifted ff_cold copies stopped without it, none
+       with it).
+     - cmp at the five corners and four crossings (single runs, 2026-12-26); cmp_offset in CI
+     - Runs through everywhere: offset -0.10 to -0.97 mV at the crossings, delay 18.6 to 26.1 ns;
+       against the runs without the shunt the offset moved by at most 0.03 mV and the delay grew
+       by 1.0 to 1.6 ns. Offset sigma over 30 samples at tt: 0.999 mV (CI run of 8ea3022).
+   * - F1
+     - Mismatch rows moved to the test-mode bench would drop start-up from enable.
+     - high
+     - regmc starts every sample from enable, with reg's stimulus (benches/reg_stimulus.inc).
+     - regmc.vout_min and vout_max, locked rows out_min_mc and out_max_mc
+     - out_min_mc 2.441 V (sample 5) and out_max_mc 2.551 V (sample 9), every sample from
+       enable and none stopped (CI run of 8ea3022).
+   * - F2
+     - The 10 uA window left the binding rows' windows open.
+     - medium
+     - vout_max from the first 2.40 V crossing and vout_min from the first REG rise, both to the
+       step to 10 uA; the 10 uA figures from that step to the end, droop included, ripple over
+       whole bursts; every window's bounds printed.
+     - reg's printed windows; locked rows out_*_10u and ripple_10u (stretch)
+     - reg prints the bounds of every window. out_min_10u 2.428 V (ff_hot), out_max_10u 2.528 V
+       (ff_cold), ripple_10u 91.5 mV (ff_hot); out_min 2.437 V and out_max 2.546 V, both at
+       ff_hot (CI run of 8ea3022).
+   * - F3
+     - 13,000 CPU s is out of reach, and would not fit two cores anyway.
+     - low
+     - The bar is 45 minutes on eight cores; 30 minutes stays the aim, in signoff/pending.
+     - ci:wall_minutes in signoff/pending; the CPU note
+     - The 45 minutes are not reached (above). The runs that the locked rows ask for cost about
+       30,600 CPU s with eight or more at once (CPU note), and the looser solver settings that
+       would halve a run stopped at switch 0's well PNP.
+   * - F4
+     - Solver acceptance could ease ipeak or leave CI flaky.
+     - medium
+     - A bench that reads ipeak reads it within 0.5 % of a run with a 50 ps step limit at tt and
+       ff_cold; a looser setting needs 24 shifted copies without a stop at its weakest corner.
+     - the solver note's counts and its section on the edge current (scratch runs of reg's decks,
+       2026-12-26)
+     - Not met as written: against the 50 ps runs reg reads +0.66 % at tt and +6.6 % at ff_cold.
+       The 50 ps runs do not resolve the peaks either (the truncation error sets 30 to 35 ps steps
+       there); against peaks resolved with 2 ps steps reg reads 0.2 % low at tt and 0.4 % low on
+       the highest ff_cold edge, whose 1.6455 mA is a real coincidence of a plate edge with the
+       comparator's trip. reg keeps its setting, which no looser one beat. Looser
+       settings taken: a truncation factor of 20 in atest (0 of 24 stopped at ff_hot) and the
+       model's hold runs (0 of 24 at ff_cold at each hold voltage), and reltol 3e-4 with 1 fF
+       in regmc (0 of 24 at tt, seeds 1 to 24). reltol 1e-3 in regmc passed a count of 24 and
+       then stopped in sample 4 of CI's own draw, so a count is a floor, not a proof.
+   * - F5
+     - The crossings would go stale again.
+     - low
+     - Repairs first, counts next, crossings last; a crossing row would use ``corners`` with
+       ``at``.
+     - the crossings note
+     - Run on the final decks; no crossing at the supply's ends missed a row, so no ``at`` row was
+       needed; the two passives cases are in signoff/pending.
+   * - m1
+     - The switch-gate inverters' pull-up drains rise above their wells under the kick
+       (0.53 to 0.63 V) and have no PNP.
+     - low
+     - Shown, not added: a scratch ff_hot run with those PNPs in place read at most 0.455 V over
+       the well and a mean collector current of -3 to +1 nA; at DC the kit's PNP at ff, 105 C
+       carries 4.2 nA at 0.45 V and 47 nA at 0.53 V.
+     - core.gate_fwd_max (printed); the turn-off kick note
+     - gate_fwd_max 0.43 to 0.55 V over the five corners (core bench, extracted, CI runs of
+       624bbba and 8ea3022) and 0.40 to 0.57 V at the four crossings; at ff_hot the peak is
+       0.50 V, where the kit's PNP would carry about 20 nA at DC, and only for a few ns a cycle.
+   * - m2
+     - The comparator's comment gave 1.25 MOhm for its reference resistance.
+     - low
+     - The comment gives about 0.64 MOhm at tt (rppd unit 63.6 kOhm measured).
+     - spice/nicop_cmp.spice
+     - In place.

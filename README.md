@@ -49,57 +49,56 @@ TCLK ─┼──┤ tmux: TG  ├────►│ clkbuf: ready counter,   �
 
 ## Results
 
-Figures from the CI run of commit 28113ec (`.ci/run` on a clean clone with an empty HOME, eight
+Figures from the CI run of commit 8ea3022 (`.ci/run` on a clean clone with an empty HOME, eight
 cores), which gave SIGNOFF PASS for both configurations. The pump core with its clock buffers is
 extracted (capacitance only) in every transistor figure; the dividers, comparator and test mux
 are schematic with estimated wire loads, so signoff's own table calls the macro's rows
-schematic. Worst over the five corners unless
-stated.
+schematic. Worst over the five corners unless stated.
 
 | row | limit | tt | worst | where | status |
 |---|---|---|---|---|---|
 | out_min | at least 2.40 V | 2.449 V | 2.437 V | ff_hot | met |
 | out_max | at most 2.60 V | 2.534 V | 2.546 V | ff_hot | met |
-| out_min_mc | at least 2.40 V, 10 samples | | 2.444 V | tt sample 5 | met, no stopped run |
-| out_max_mc | at most 2.60 V, 10 samples | | 2.546 V | tt sample 9 | met |
+| out_min_mc | at least 2.40 V, 10 samples | | 2.441 V | tt sample 5 | met (regmc, from enable) |
+| out_max_mc | at most 2.60 V, 10 samples | | 2.551 V | tt sample 9 | met (regmc, from enable) |
 | startup | at most 20 us | 5.85 us | 8.00 us | ss_cold | met |
-| ipeak | at most 2.0 mA | 0.918 mA | 1.597 mA | ff_cold | met |
-| ripple | at most 120 mV | 81.0 mV | 99.2 mV | ff_hot | met |
+| ipeak | at most 2.0 mA | 0.923 mA | 1.639 mA | ff_cold | met |
+| ripple | at most 120 mV | 80.9 mV | 99.2 mV | ff_hot | met |
 | idd | at most 200 uA, tt | 76.4 uA | | | met |
-| atest | within 1 % | -0.08 % | -0.10 % | ff_cold | met |
+| atest | within 1 % | -0.085 % | -0.098 % | ff_cold | met |
 | atest_mc | within 1 %, 10 samples | | -0.41 % | tt sample 2 | met |
 | idd_off (stretch) | at most 1 uA, ff_hot | | 0.888 uA | ff_hot | met |
-| out_*_10u (stretch) | 2.40 to 2.60 V, 120 mV at 10 uA | 2.437 V | 2.429 V, 2.541 V, 99.0 mV | ss_hot, ff_hot | met |
+| out_*_10u (stretch) | 2.40 to 2.60 V, 120 mV at 10 uA | 2.437 V, 2.523 V, 83.7 mV | 2.428 V, 2.528 V, 91.5 mV | ff_hot, ff_cold, ff_hot | met (reg's third window) |
 | vnode_max | at most 3.3 V, fast corners | | 3.212 V | ff_cold | met |
-| cmp_offset | sigma at most 3 mV, 30 samples | 1.002 mV | | | met |
+| cmp_offset | sigma at most 3 mV, 30 samples | 0.999 mV | | | met |
 | function_tt | 2.40 to 2.60 V, tt | 2.491 V | | | met |
-| function | 2.40 to 2.60 V | 2.491 V | 2.482 V | ss_hot | met |
-| vopen (nicop_core) | at least 2.75 V | 3.366 V | 2.996 V | ss_hot | met (ss_cold 3.012 V, ff_cold 3.704 V, ff_hot 3.659 V; the core bench with 1 fF on every node, solver note) |
-| model_startup | error at most 10 % | 5.31 % | 5.36 % | ff_cold | met (ss_cold 4.56, ss_hot 5.33, ff_hot 2.21 %; model against the extracted core) |
+| function | 2.40 to 2.60 V | 2.491 V | 2.483 V | ss_hot | met |
+| atest_dc (the project's) | within 1 % | -0.030 % | -0.042 % | ss_cold | met |
+| vopen (nicop_core) | at least 2.75 V | 3.277 V | 2.945 V | ss_hot | met (ss_cold 2.963 V, ff_cold 3.582 V, ff_hot 3.535 V; core bench cut to 5.4 us, so a reading still rising) |
+| model_startup | error at most 10 % | 5.31 % | 5.33 % | ss_hot | met (ss_cold 4.56, ff_cold 4.32, ff_hot 2.21 %; model against the extracted core) |
 | seq_bench | no failed check | 0 | | | met (model) |
 | seq_reset | no unknown output | 0 | | | met (Icarus, RTL) |
 | flow_violations | none | 0 | | | met (routed) |
 | flow_setup | slack at least 0 | 38.98 ns | | slow | met (fast 39.45 ns, routed with extracted parasitics) |
 | flow_hold | slack at least 0 | 0.102 ns | | fast | met (slow 0.594 ns) |
 
-The CI verdicts, run of 28113ec: signoff/nicop.toml SIGNOFF PASS (lock, spec 20 of 20, faults 2
+The CI verdicts, run of 8ea3022: signoff/nicop.toml SIGNOFF PASS (lock, spec 21 of 21, faults 2
 of 2) and signoff/nicop_core.toml SIGNOFF PASS (lock, DRC, LVS, extraction, spec, faults 2 of 2).
-The earlier runs of 08a8e22 and 32b7028 (same circuit) failed on the core bench's ff_cold run,
-which stopped in the solver (08a8e22 also on a deck error in atest and the model bench); the core bench now has 1 fF on every node in place of 100 aF, which
-cut the stops in shifted copies of that deck from eight of twelve to two of twenty-four (solver
-note) and lowered vopen by 7 to 9 mV. The run took 1 h 38 min of wall time and 32,319 CPU s
-(user): CI is far from the specification's aim of 30 minutes, which stands in signoff/pending
-(CPU note).
+The run of 624bbba before it failed only on atest's ff_cold run, which stopped in the solver
+under a truncation factor of 20 (solver note); atest went back to ngspice's 7. The run of
+8ea3022 took 1 h 12 min of wall time and 31,052 CPU s (user), against 1 h 38 min and 32,319 s in the
+run of 28113ec: CI is not yet within the 45 minutes on eight cores that the design review set,
+nor near the specification's aim of 30 minutes, which stands in signoff/pending (CPU note).
 
 Four faults, each a patch applied to a copy, are planted in CI, and all four are caught: a 2 %
-ratio slip in the test divider fails atest at every corner (-2.10 % at tt), switch wells tied to
-their input node fail LVS, the sequencer's window bounds swapped fail seq_bench (5 failed
+ratio slip in the test divider fails atest_dc at every corner (-2.03 % at tt), switch wells tied
+to their input node fail LVS, the sequencer's window bounds swapped fail seq_bench (5 failed
 checks), and stage 2's capacitor drawn at a quarter of its area (moving the model's Voc and
-Rout) leaves the unregulated output short at the slow corners, so vopen misses (2.521 V at
-ss_hot, 2.543 V at ss_cold). `make test` writes each configuration's whole
-table to build/signoff/NAME/spec/table.md. The design notes give the schematic figures where they
-differ, and the crossings of the ranges (regulated rows met at all four, before the switches'
-turn-off kick; not run again since).
+Rout) leaves the unregulated output short at the slow corners, so vopen misses (2.527 V at
+ss_hot, 2.545 V at ss_cold). `make test` writes each configuration's whole table to
+build/signoff/NAME/spec/table.md. The design notes give the schematic figures where they differ,
+and the crossings of the ranges (every row met at all four on the final decks; two cases that no
+row can set stand in signoff/pending).
 
 ## The drawn core
 
@@ -135,8 +134,9 @@ missing). `make sim` also leaves the start-up plot of its run in build/sim/.
 The project needs `signoff`, the machine's sign-off command, with ngspice, Magic, Netgen, KLayout
 and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict. Only SIGNOFF PASS is
 signed off; SIGNOFF OPEN means that everything that failed is on the pending list. In the CI
-run of 28113ec both configurations ended SIGNOFF PASS; the one row left in the pending list is
-the project's own, the specification's aim for CI's time, which signoff does not judge.
+run of 8ea3022 both configurations ended SIGNOFF PASS; the rows left in the pending list are the
+project's own, which signoff does not judge: the specification's aim for CI's time, and two
+crossings of the ranges that no row can set (the passives against the transistors).
 
 ## Files
 

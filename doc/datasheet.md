@@ -93,15 +93,15 @@ and C from a charge run, and compares the model's start-up with the macro's on t
 
 | corner | Voc | Rout | C | start-up, transistors | start-up, model | error |
 |---|---|---|---|---|---|---|
-| tt | 5.612 V | 112.2 kOhm | 41.09 pF | 5.845 us | 5.535 us | -5.3 % |
-| ss_cold | 4.724 V | 125.4 kOhm | 37.01 pF | 7.999 us | 7.635 us | -4.6 % |
-| ss_hot | 4.701 V | 117.9 kOhm | 37.04 pF | 7.800 us | 7.385 us | -5.3 % |
-| ff_cold | 6.686 V | 110.3 kOhm | 45.14 pF | 4.792 us | 4.535 us | -5.4 % |
-| ff_hot | 8.358 V | 149.1 kOhm | 45.17 pF | 4.893 us | 4.785 us | -2.2 % |
+| tt | 5.610 V | 112.6 kOhm | 41.09 pF | 5.845 us | 5.535 us | -5.3 % |
+| ss_cold | 4.716 V | 125.2 kOhm | 37.01 pF | 7.999 us | 7.635 us | -4.6 % |
+| ss_hot | 4.702 V | 118.0 kOhm | 37.04 pF | 7.800 us | 7.385 us | -5.3 % |
+| ff_cold | 6.710 V | 111.5 kOhm | 45.14 pF | 4.792 us | 4.585 us | -4.3 % |
+| ff_hot | 8.398 V | 150.4 kOhm | 45.17 pF | 4.893 us | 4.785 us | -2.2 % |
 
-*Model bench in the CI runs of commits 32b7028 and 28113ec (the same figures), core extracted,
-the other blocks schematic; Voc, Rout and C from the transistors, the start-up of the model from
-Icarus.*
+*Model bench in the CI runs of commits 624bbba and 8ea3022 (the same model decks, whose hold runs
+now take a truncation factor of 20; solver note), core extracted, the other blocks schematic;
+Voc, Rout and C from the transistors, the start-up of the model from Icarus.*
 
 Voc is the line through the start-up range, so it lies far above what the pump reaches open loop
 (3.37 V at 5 uA at tt): the model serves start-up and regulation, not the unregulated output.
@@ -220,7 +220,7 @@ peak supply current, and that is where we do see the gain (2.4 times lower).
 
 ## Results
 
-From the CI run of commit 28113ec, SIGNOFF PASS for both configurations (the README's table).
+From the CI run of commit 8ea3022, SIGNOFF PASS for both configurations (the README's table).
 The pump core with its clock buffers is extracted (capacitance only) in every
 transistor figure, and the dividers, comparator and test mux are schematic with estimated wire
 loads. Worst over the five corners unless stated.
@@ -229,22 +229,23 @@ loads. Worst over the five corners unless stated.
 |---|---|---|---|---|---|
 | out_min | at least 2.40 V | 2.449 V | 2.437 V | ff_hot | met |
 | out_max | at most 2.60 V | 2.534 V | 2.546 V | ff_hot | met |
-| out_min_mc | at least 2.40 V, 10 samples | | 2.444 V | tt sample 5 | met, no stopped run |
-| out_max_mc | at most 2.60 V, 10 samples | | 2.546 V | tt sample 9 | met |
+| out_min_mc | at least 2.40 V, 10 samples | | 2.441 V | tt sample 5 | met (regmc, from enable) |
+| out_max_mc | at most 2.60 V, 10 samples | | 2.551 V | tt sample 9 | met (regmc, from enable) |
 | startup | at most 20 us | 5.85 us | 8.00 us | ss_cold | met |
-| ipeak | at most 2.0 mA | 0.918 mA | 1.597 mA | ff_cold | met |
-| ripple | at most 120 mV | 81.0 mV | 99.2 mV | ff_hot | met |
+| ipeak | at most 2.0 mA | 0.923 mA | 1.639 mA | ff_cold | met |
+| ripple | at most 120 mV | 80.9 mV | 99.2 mV | ff_hot | met |
 | idd | at most 200 uA, tt | 76.4 uA | | | met |
-| atest | within 1 % | -0.08 % | -0.10 % | ff_cold | met |
+| atest | within 1 % | -0.085 % | -0.098 % | ff_cold | met |
 | atest_mc | within 1 %, 10 samples | | -0.41 % | tt sample 2 | met |
 | idd_off (stretch) | at most 1 uA, ff_hot | | 0.888 uA | ff_hot | met |
-| out_*_10u (stretch) | 2.40 to 2.60 V, 120 mV at 10 uA | 2.437 V | 2.429 V, 2.541 V, 99.0 mV | ss_hot, ff_hot | met |
+| out_*_10u (stretch) | 2.40 to 2.60 V, 120 mV at 10 uA | 2.437 V, 2.523 V, 83.7 mV | 2.428 V, 2.528 V, 91.5 mV | ff_hot, ff_cold, ff_hot | met (reg's third window) |
 | vnode_max | at most 3.3 V, fast corners | | 3.212 V | ff_cold | met |
-| cmp_offset | sigma at most 3 mV, 30 samples | 1.002 mV | | | met |
+| cmp_offset | sigma at most 3 mV, 30 samples | 0.999 mV | | | met |
 | function_tt | 2.40 to 2.60 V, tt | 2.491 V | | | met |
-| function | 2.40 to 2.60 V | 2.491 V | 2.482 V | ss_hot | met |
-| vopen (nicop_core) | at least 2.75 V | 3.366 V | 2.996 V | ss_hot | met (ss_cold 3.012 V, ff_cold 3.704 V, ff_hot 3.659 V; the core bench with 1 fF on every node, solver note) |
-| model_startup | error at most 10 % | 5.31 % | 5.36 % | ff_cold | met (ss_cold 4.56, ss_hot 5.33, ff_hot 2.21 %; model against the extracted core) |
+| function | 2.40 to 2.60 V | 2.491 V | 2.483 V | ss_hot | met |
+| atest_dc (the project's) | within 1 % | -0.030 % | -0.042 % | ss_cold | met |
+| vopen (nicop_core) | at least 2.75 V | 3.277 V | 2.945 V | ss_hot | met (ss_cold 2.963 V, ff_cold 3.582 V, ff_hot 3.535 V; core bench cut to 5.4 us, so a reading still rising) |
+| model_startup | error at most 10 % | 5.31 % | 5.33 % | ss_hot | met (ss_cold 4.56, ff_cold 4.32, ff_hot 2.21 %; model against the extracted core) |
 | seq_bench | no failed check | 0 | | | met (model) |
 | seq_reset | no unknown output | 0 | | | met (Icarus, RTL) |
 | flow_violations | none | 0 | | | met (routed) |

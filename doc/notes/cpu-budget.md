@@ -118,15 +118,65 @@ truncation factor of 20 in the core bench (it stopped at the crossing ff_cold_pa
 four 0.75 us intervals in atest (the fit failed at ff_cold_passive_slow; atest-reading note).
 The reg bench keeps its setting, since it reads the edge current (solver note).
 
+## The runs of 624bbba and 8ea3022
+
+Both on a clean clone with an empty HOME, eight cores, nothing else running (`.ci/run` under
+/usr/bin/time). The run of 624bbba failed only on atest's ff_cold run, which stopped under a
+truncation factor of 20 (solver note); it took 1 h 12 min of wall time and 31,810 CPU s (user,
+734 % of one core on average). Commit 8ea3022 puts atest back at 7 and changes nothing else
+that CI runs. Its run took 1 h 12 min 5 s of wall time and 31,052 CPU s (user, 720 %), with both
+configurations at SIGNOFF PASS.
+
+Each run's CPU time in the run of 8ea3022 is the user time of its ngspice process, sampled every
+5 s from /proc while CI ran (so each run lacks at most its last 5 s); thirteen to sixteen runs
+went at once for most of the run. One op-only scratch run of 34 CPU s ran beside it and is left
+out.
+
+| bench | runs | mean a run | longest | in all | rows |
+|---|---|---|---|---|---|
+| reg | 5, one a corner | 1,263 s | 1,650 s (ss_cold) | 6,315 s | out_*, startup, ipeak, ripple, idd, vnode_max, out_*_10u, function* |
+| regmc | 10 samples at tt | 639 s | 672 s | 6,387 s | out_min_mc, out_max_mc |
+| atest | 15: five corners, ten samples | 527 s | 673 s (ss_cold) | 7,912 s | atest, atest_mc |
+| model | 20 ngspice runs, four a corner | 220 s | 902 s (the ss_cold start-up) | 4,407 s | model_startup |
+| cmp | 30 samples | 12 s | 17 s | 370 s | cmp_offset |
+| off | 1, ff_hot | 74 s | | 74 s | idd_off |
+| atestdc | 5, one a corner | 5 s | 6 s | 25 s | atest_dc |
+| fault atest_divider_slip | atestdc at five corners | 4 s | 6 s | 21 s | |
+| core (nicop_core.toml) | 5, one a corner | 520 s | 549 s (ff_cold) | 2,598 s | vopen |
+| fault stage2_cap_quarter | core at five corners | 497 s | 529 s (ff_cold) | 2,484 s | |
+| all ngspice runs | | | | 30,594 s | |
+
+The other 458 CPU s of the run are the own tests, the layout, DRC, LVS, extraction, the flow, the
+Icarus runs and signoff itself. signoff's own times: nicop.toml spec 4,297 s and faults 15 s of
+wall time; nicop_core.toml spec 907 s and faults 1,229 s, side by side with it.
+
+Against the run of 28113ec (32,319 CPU s, 1 h 38 min): the five 10 uA runs and the atest fault's
+five runs are gone, the core runs are a third shorter, and the two configurations overlap, which
+took 26 minutes off the wall time; but every macro run cost more CPU time in this run (reg at tt
+1,146 s against 626 s there, with the 10 uA window 3 us longer), so the CPU sum barely
+moved. How much of that is this machine's speed, which moved by 15 to 33 % between earlier runs,
+is not known.
+
 ## Where CI stands
 
-The last CI run, of commit 28113ec, took 1 h 38 min of wall time and 32,319 CPU s (user), eight
-cores; the run of 32b7028 before it took 1 h 24 min and 27,891 s with the same macro decks (see
-above for the machine's speed). CI is far from the specification's aim, which stands in
-signoff/pending as the project's own row ci:wall_minutes. At about 28,000 to 32,000
-CPU s, eight cores need an hour even if every run overlapped perfectly, against 30 minutes, and a
-machine with two cores would take four to four and a half hours against the 120 minutes that CI
-allows. The largest shares are fixed by locked rows: 15 of reg's 20 runs are the ten mismatch
-samples, which carry the whole start-up only because out_min_mc and out_max_mc share the figure
-with the start-up rows, and the five 10 uA runs, which serve stretch rows. With the slow corners
-now regulating, the next lever is the cost of a time point (the macro's device count).
+The last green CI run, of commit 8ea3022, took 1 h 12 min of wall time and 31,052 CPU s (user),
+eight cores, both configurations SIGNOFF PASS. The bar that the design review set, 45 minutes on
+eight cores (about 18,000 CPU s), is not met, nor the specification's aim of 30 minutes, which
+stands in signoff/pending as the project's own row ci:wall_minutes. On two cores the same runs
+would take at least 31,052 / 2 = 15,500 s, about 4.3 hours, against CI's 120 minutes.
+
+What the locked rows ask for sets the floor: five reg runs, ten regmc samples from enable,
+fifteen atest runs, the model bench at five corners and the core bench at five, each run of the
+whole macro 500 to 1,650 CPU s with eight or more at once. 30,600 CPU s of ngspice need 64
+minutes on eight cores even if every run overlapped perfectly; 45 minutes need about a third less
+a run. The levers left:
+
+- A looser solver setting in the benches that read no edge current. Each one tried here (reltol
+  1e-3 in regmc, a truncation factor of 20 in atest and core) stopped at switch 0's well PNP
+  somewhere (solver note), so a next step is to find why Newton fails there rather than to count
+  more settings.
+- The cost of a time point: the macro's device count, and the extracted core's capacitors.
+- The run's tail: the model bench is submitted after atest (the locked rows' order), so its five
+  start-up runs end the run with few others beside them (the ss_cold one 902 CPU s).
+- The stage 2 capacitor fault reruns the core bench at five corners (2,484 s); only the slow
+  corners catch it.

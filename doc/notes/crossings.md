@@ -15,8 +15,10 @@ supply and the passives.
 These runs are of the circuit with the switches' turn-off kick, as it stands after the CI-time
 work of 2026-12-26 and 2026-12-27: one `signoff sim sweeps/crossings.toml BENCH --corner X` each,
 on the decks that CI runs. reg, clkbuf and cmp ran on the decks of commit 7f83a2e (2026-12-26),
-whose circuit and those three decks the later commits leave as they are; core, atest and atestdc
-ran on their final decks (2026-12-27). The earlier version of this note, from before the kick,
+whose circuit and those three decks the later commits leave as they are; core and atestdc ran on
+their final decks (2026-12-27), and atest on its final deck but with a truncation factor of 20,
+which the bench dropped afterwards (solver note; at ff_cold_passive_slow a scratch run with
+ngspice's 7 read the same -0.245 %). The earlier version of this note, from before the kick,
 is in the history; its vopen and atest stops no longer occur.
 
 ## Whole macro (reg)

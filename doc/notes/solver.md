@@ -144,10 +144,17 @@ each of the two nodes to ground converged at once, with no stepping.
 
 **Fix.** Each of the two nodes has 1 GOhm to ground (benches/reg_stimulus.inc, shared by reg and
 regmc), a leak of 1e-5 of the timer's current. An op-only copy of the tt deck then converged at
-once with no stepping, and no reg or regmc run since has used the fallback. On the same 11.92 us of
+once with no stepping. On the same 11.92 us of
 the tt deck the point count did not move (60,149 before, 60,048 after), and every figure up to the
 step to 10 uA agreed within 0.1 mV, 0.03 mV of ripple and 0.01 uA of idd; ipeak read 0.5 % higher,
 since its edge peak falls on another time point (below).
+
+**Not mended at ss_cold.** In the CI run of 624bbba signoff still noted the fallback for reg: of
+the fifteen reg and regmc runs, only reg at ss_cold used it (dynamic and true gmin stepping and
+source stepping failed, the transient operating point succeeded), with the kit's rhigh model
+warning that its body voltage exceeded its vmax in the divider units during gmin stepping. The
+timer was one cause; what stops the direct solution at ss_cold is not traced yet, and the run's
+figures rest on the transient operating point, as every reg run's did before.
 
 ## The comparator bench at ff_cold
 
