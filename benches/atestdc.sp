@@ -29,9 +29,12 @@ vhold VOUT 0 2.5
 ratest ATEST 0 1g
 
 * The whole macro has no operating point with VOUT held above a stopped pump (ngspice's gmin and
-* source stepping both fail), so the run starts from the initial conditions: the test divider at
-* its resistive division and every other node at 0 V. What is left to settle is the ATEST gate and
-* the divider's resistor mismatch, within the 5 us (drift_pct).
+* source stepping both fail), so the run starts from the initial conditions: the test divider's
+* two taps at their resistive division and every other node at 0 V, the kit's MIM internal nodes
+* included, so the speed-up capacitors start uncharged and the divider settles from there with
+* about 0.4 us (280 kOhm and 1.3 pF), some twelve time constants before the 4.5 us window;
+* drift_pct shows what is left. The tester's 20 pF carries no DC current and is left out, since
+* behind the tap's 280 kOhm it alone would take 5.6 us a time constant.
 .ic v(xdut.tapt)={2.5/3} v(xdut.xdivtest.mid)={5.0/3}
 .tran 1n 5u 0 10n uic
 

@@ -380,10 +380,10 @@ fresh clone, the older figures of this table) are the next issue's and still ope
      - medium
      - Every block's shortest bench run again at the four crossings on the final circuit.
      - the crossings note (single runs, 2026-12-26 and 2026-12-27, extracted core)
-     - Every row met at every crossing. Two cases stand in signoff/pending, since the passives
-       against the transistors cannot be a row: F4 of the clock buffer falls before 95 % at
-       ss_cold_passive_fast, and the core bench stopped at ff_cold_passive_slow under a
-       truncation factor of 20 (it keeps 7 and runs through there, vopen 3.526 V).
+     - Every row met at every crossing. F4 of the clock buffer falls before 95 % at
+       ss_cold_passive_fast; the passives against the transistors cannot be a row, so it stands
+       in signoff/pending. The core bench stopped at ff_cold_passive_slow under a truncation
+       factor of 20 and keeps 7, under which it runs through there (vopen 3.526 V).
    * - D9
      - The comparator bench stopped at ff_cold (11.51 us, at the bench's EN buffer); offset and
        delay were not printed there.
@@ -431,7 +431,8 @@ fresh clone, the older figures of this table) are the next issue's and still ope
        there); against peaks resolved with 2 ps steps reg reads 0.2 % low at tt and 0.4 % low on
        the highest ff_cold edge, whose 1.6455 mA is a real coincidence of a plate edge with the
        comparator's trip. reg keeps its setting, which no looser one beat. Looser
-       settings taken: a truncation factor of 20 in atest (0 of 24 stopped at ff_hot) and the
+       settings: a truncation factor of 20 in atest ran 24 of 24 shifted copies through at ff_hot, then
+       stopped at ff_cold in the CI run of 624bbba and was dropped; taken: the factor in the
        model's hold runs (0 of 24 at ff_cold at each hold voltage), and reltol 3e-4 with 1 fF
        in regmc (0 of 24 at tt, seeds 1 to 24). reltol 1e-3 in regmc passed a count of 24 and
        then stopped in sample 4 of CI's own draw, so a count is a floor, not a proof.
@@ -442,7 +443,7 @@ fresh clone, the older figures of this table) are the next issue's and still ope
        ``at``.
      - the crossings note
      - Run on the final decks; no crossing at the supply's ends missed a row, so no ``at`` row was
-       needed; the two passives cases are in signoff/pending.
+       needed; the passives case that still fails (clkbuf's F4) is in signoff/pending.
    * - m1
      - The switch-gate inverters' pull-up drains rise above their wells under the kick
        (0.53 to 0.63 V) and have no PNP.

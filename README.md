@@ -97,8 +97,8 @@ checks), and stage 2's capacitor drawn at a quarter of its area (moving the mode
 Rout) leaves the unregulated output short at the slow corners, so vopen misses (2.527 V at
 ss_hot, 2.545 V at ss_cold). `make test` writes each configuration's whole table to
 build/signoff/NAME/spec/table.md. The design notes give the schematic figures where they differ,
-and the crossings of the ranges (every row met at all four on the final decks; two cases that no
-row can set stand in signoff/pending).
+and the crossings of the ranges (every row met at all four on the final decks; one case that no
+row can set stands in signoff/pending).
 
 ## The drawn core
 
@@ -135,8 +135,8 @@ The project needs `signoff`, the machine's sign-off command, with ngspice, Magic
 and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict. Only SIGNOFF PASS is
 signed off; SIGNOFF OPEN means that everything that failed is on the pending list. In the CI
 run of 8ea3022 both configurations ended SIGNOFF PASS; the rows left in the pending list are the
-project's own, which signoff does not judge: the specification's aim for CI's time, and two
-crossings of the ranges that no row can set (the passives against the transistors).
+project's own, which signoff does not judge: the specification's aim for CI's time, and one
+crossing of the ranges that no row can set (the passives against the transistors).
 
 ## Files
 

@@ -41,13 +41,14 @@ run at that crossing, six 0.75 us intervals from 1.5 us read -0.15 %, five -0.96
 2.25 us -0.48 %, and the bench's own six 1 us intervals -0.245 %: the fit needs about six
 intervals of roughly one settling time each before it is steady.
 
-**What stands.** The bench keeps its six 1 us intervals from 1.5 us (7.5 us), with a truncation
-factor of 20 in place of 7 (solver note, with its count). The slip fault, which reran five of
+**What stands.** The bench keeps its six 1 us intervals from 1.5 us (7.5 us), under ngspice's
+truncation factor of 7: a factor of 20 passed 24 shifted ff_hot copies, but its ff_cold run
+stopped in the CI run of 624bbba (solver note). The slip fault, which reran five of
 these runs in every CI run after the configuration's rows had ended, is aimed at a bench of its
 own, atestdc: the macro idle with VOUT held at 2.5 V and TM high, ATEST into 1 GOhm, 5 us from
 initial conditions, with the project's row atest_dc to the atest row's limits. It reads the same
-static ratio that the fit extrapolates to: -0.030 % at tt against atest's -0.023 % (scratch runs,
-2026-12-27), -0.018 to -0.042 % over the five corners, and -2.017 to -2.040 % with the slip patch
+static ratio that the fit extrapolates to: -0.030 % at tt against atest's -0.085 % (CI run of 8ea3022;
+atestdc's figures here from scratch runs of 2026-12-27), -0.018 to -0.042 % over the five corners, and -2.017 to -2.040 % with the slip patch
 in, about 10 CPU s a corner. The atest row still reads the ratio in operation, with the pump's
 ripple and the mux, at every corner and over the ten mismatch samples.
 

@@ -107,13 +107,13 @@ ngspice runs at once, as in CI, so they are higher than a run alone.
 | the 10 uA rows read a third window of reg's five corner runs (locked rows moved) | reg | five 10 uA runs of their own, each with the whole start-up (1,460 s the longest in the run of 28113ec) | none; each corner run about 3 us longer (the 10 uA window) |
 | the mismatch rows read regmc, reg's stimulus to the end of the 0 uA window | reg's ten samples | ten reg runs with a 10 uA window | ten regmc runs, 3 us shorter each (regmc's tt sample 4 under reg's setting: 1,069 s) |
 | regmc's solver setting | regmc, tt sample 4 | reg's setting, 1,069 s | reltol 3e-4 with 1 fF, 685 s (counted, solver note) |
-| atest: truncation factor 20 in place of 7 | atest at tt, 7.5 us | 34,436 points, 655 s, err_pct -0.085 % | 24,453 points, 503 s, -0.012 % |
+| atest: truncation factor 20 in place of 7 | atest at tt, 7.5 us | 34,436 points, 655 s, err_pct -0.085 % | 24,453 points, 503 s, -0.012 %; taken in 624bbba, dropped in 8ea3022 (its ff_cold run stopped in CI) |
 | core cut from 8 us to 5.4 us (window 4.9 to 5.4 us) | core at tt, nicop_core.toml | 55,382 points, 822 s, vopen 3.366 V | 36,426 points, 530 s, vopen 3.277 V |
 | the model's hold runs: truncation factor 20 | model at tt | 134.9 and 134.6 s (its start-up run 543 s in the same run) | 113.7 and 113.3 s (start-up 604 s: a busier machine); model_startup 5.31 % in both |
 | the divider-slip fault aimed at atestdc | the faults of nicop.toml | five atest runs (7.5 us) after the rows have ended | five atestdc runs, about 10 s each |
 | both configurations side by side (`make test`) | the whole run | nicop_core.toml after nicop.toml | both at once, each with -j of every core |
 
-Tried and not taken: reltol 1e-3 in regmc (it stopped in CI's own sample 4; solver note), a
+Tried and not kept: a truncation factor of 20 in atest (above), reltol 1e-3 in regmc (it stopped in CI's own sample 4; solver note), a
 truncation factor of 20 in the core bench (it stopped at the crossing ff_cold_passive_slow), and
 four 0.75 us intervals in atest (the fit failed at ff_cold_passive_slow; atest-reading note).
 The reg bench keeps its setting, since it reads the edge current (solver note).
