@@ -21,9 +21,12 @@ bench:
 	$(SIGNOFF) sim signoff/nicop.toml $(BENCH) --corner $(CORNER) --samples 0
 
 # CI: the own measures' tests, then every configuration, whole and side by side, so that the core's
-# runs and its faults fill the cores while the macro's longest runs finish. The first configuration
-# prints as it runs; the others' logs are printed whole once they have ended, then the open rows. A
-# failed test or a SIGNOFF FAIL or ERROR (non-zero exit) of any configuration fails the target.
+# runs and its faults fill the cores while the macro's longest runs finish; the later ones at a
+# lower priority (nice 5), so that they take what the macro's runs leave. The first configuration
+# prints as it runs; the others' logs are printed whole once they have ended, then every
+# configuration's failed checks and verdict again, so that the end of CI's output names them, then
+# the open rows. A failed test or a SIGNOFF FAIL or ERROR (non-zero exit) of any configuration
+# fails the target.
 JOBS ?= $(shell nproc)
 LATER_CONFIGS := $(wordlist 2,$(words $(CONFIGS)),$(CONFIGS))
 
@@ -32,13 +35,20 @@ test:
 	$(MAKE) --no-print-directory layout rules || status=1; \
 	mkdir -p build/ci; pids=; \
 	for config in $(LATER_CONFIGS); do \
-	  $(SIGNOFF) run $$config -j $(JOBS) > build/ci/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	  nice -n 5 $(SIGNOFF) run $$config -j $(JOBS) > build/ci/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
+	first=build/ci/$$(basename $(firstword $(CONFIGS)) .toml); \
 	echo "== signoff run $(firstword $(CONFIGS))"; \
-	$(SIGNOFF) run $(firstword $(CONFIGS)) -j $(JOBS) || status=1; \
+	{ $(SIGNOFF) run $(firstword $(CONFIGS)) -j $(JOBS); echo $$? > $$first.rc; } 2>&1 | tee $$first.log; \
+	[ "$$(cat $$first.rc)" = 0 ] || status=1; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(LATER_CONFIGS); do \
 	  echo "== signoff run $$config"; cat build/ci/$$(basename $$config .toml).log; \
+	done; \
+	echo "== verdicts (each configuration's failed checks, with their items, then its last line)"; \
+	for config in $(CONFIGS); do \
+	  awk '/^(FAIL|ERROR) /{keep=1; print; next} /^[A-Z\/]+ /{keep=0} /^SIGNOFF /{print; next} keep && /^ +(error|fail)/{print}' \
+	    build/ci/$$(basename $$config .toml).log; \
 	done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 

@@ -28,7 +28,10 @@ ratest ATEST 0 1g
 catest ATEST 0 20p
 
 .save v(VOUT) v(EN)
-.option trtol=20
+* regmc's setting, since only the time to 2.40 V is read: reltol 3e-4, truncation factor 20 and
+* 1 fF on every node; none of 24 ff_cold copies with the clock's first edge moved by 0 to 2.3 ns
+* stopped (under reltol 3e-4 without the 1 fF one of eighteen had; solver note)
+.option trtol=20 reltol=3e-4 cshunt=1e-15
 .tran 0.1n 22u 0 0.5n
 
 .control

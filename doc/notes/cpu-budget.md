@@ -157,6 +157,32 @@ took 26 minutes off the wall time; but every macro run cost more CPU time in thi
 moved. How much of that is this machine's speed, which moved by 15 to 33 % between earlier runs,
 is not known.
 
+## The CI run of eb0f525 failed, and what followed
+
+The CI run of commit eb0f525 (docs and comments on the decks of 8ea3022) failed after 5,274 s
+with exit 2. The part of its output on record ends with the core configuration's SIGNOFF PASS
+and the pending list, so the failed item is not known from it. Its decks are those of
+8ea3022, whose run here passed, and runs repeat exactly on this machine (solver note), so a
+stopped run is unlikely; but that machine was slower: the core configuration's spec and faults
+took 1,155 and 1,747 s there against 907 and 1,229 s here (27 and 42 % longer), and reg's
+ss_cold run, 38.6 minutes of wall time here with thirteen to sixteen runs at once, would have
+crossed its 50-minute time-out at that speed. So:
+
+- reg's time-out is 90 minutes and the model bench's 45 (its ss_cold run took 17.8 minutes here);
+- `make test` prints every configuration's failed checks with their items and its last line
+  again after all the logs, so that the end of CI's output names what failed;
+- the core configuration runs at nice 5 beside the macro's, so that its runs fill what the
+  macro's leave rather than share the cores with reg's longest runs.
+
+Measured before they were taken, each on scratch runs of the CI decks (solver note):
+
+| lever | measured on | before | after |
+|---|---|---|---|
+| the stage 2 fault aimed at corehold, a new 1.82 us bench of the core configuration with VOUT held at 2.75 V (its own row drive_2v75) | the core configuration | five 5.4 us core runs for the fault (2,484 CPU s in the run of 8ea3022) | five corehold runs for the row and five for the fault, 115 to 147 CPU s each with six to nine runs at once |
+| atest: 1 fF on every node and a truncation factor of 20 | atest at tt, side by side, twelve or more runs at once | 913 s of wall time (the CI deck) | 729 s; not taken: CI's mismatch sample 4 stopped at 21.4 ns with it (solver note) |
+| the model's start-up run under regmc's setting (reltol 3e-4, factor 20, 1 fF) | the five start-up runs | 446 to 902 CPU s, 3,165 s in all, in the run of 8ea3022 (sampled) | 436 to 680 s, 2,627 s in all, with sixteen or more runs at once (scratch runs) |
+| reg under a 2 ns step limit, or a looser Newton tolerance | reg at tt, 9.7 us | 856 CPU s | 800 and 824 s (7 and 4 %); not taken, since reg reads the edge current and the points removed are cheap ones |
+
 ## Where CI stands
 
 The last green CI run, of commit 8ea3022, took 1 h 12 min of wall time and 31,052 CPU s (user),

@@ -105,6 +105,22 @@ factor of 7 ran the two copies that had stopped first through, and the core benc
 note). The final deck runs through there, so nothing fails and the case is not in signoff/pending; the
 crossing cannot be a row (the passives against the transistors), so only this note's run holds it.
 
+## Pump core held at 2.75 V (corehold)
+
+The core configuration's bench for its own row drive_2v75 (added after commit eb0f525): the core
+with VOUT held at 2.75 V, 5 uA and both dividers, and the pump's surplus current over ten clock
+periods (scratch `signoff sim sweeps/crossings.toml corehold` runs of the final deck, truncation
+factor 20 with 1 fF).
+
+| crossing | surplus at 2.75 V | dividers' current |
+|---|---|---|
+| ss_cold_hv | 18.14 uA | 2.97 uA |
+| ff_hot_lv | 8.90 uA | 6.90 uA |
+| ss_cold_passive_fast | 8.54 uA | 4.94 uA |
+| ff_cold_passive_slow | 18.82 uA | 2.97 uA |
+
+Every crossing runs through and meets the row (at least 0), as vopen above meets 2.75 V.
+
 ## What the crossings add to the lists
 
 - clkbuf at ss_cold_passive_fast: F4 falls before 95 %; pending, passives:clkbuf_f4.

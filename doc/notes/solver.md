@@ -278,3 +278,72 @@ the factor of 7 ran both through, at 524 and 537 CPU s. The core bench keeps 7 a
 run, the macro from enable to 2.40 V, already ran under reg's setting; under reltol 3e-4 it
 stopped in one of eighteen copies at ff_cold, and under 2e-4 sixteen ran through before the count
 was cut short, so it keeps reg's setting.
+
+## Where a run's time goes, and the settings of atest and corehold (commit after eb0f525)
+
+**Where the time goes.** `perf record` on a 1 us copy of reg's tt deck (the CI deck of 8ea3022,
+extracted core): 52 % of the time in the PSP model's evaluation (psp103.osdi), 13 % in the maths
+library that it calls (pow, log, exp), 5 % in its Jacobian load; ngspice's own accounting gives
+the matrix factorisation 9 % and the solution 2 % of the analysis. Over a 2 us copy, ngspice took
+3.8 Newton iterations a time point tried and rejected 23 % of the points it tried. With itl4 (the
+Newton limit a time point) at 5, 20, 40 or 100, the iterations and points did not move by one: no
+point reached the limit, so every rejection is a truncation-error rejection at an edge.
+
+Solver settings on reg's tt deck (the same CI deck) cut 0.3 us after the step to 0 uA (9.7 us),
+seven runs at once, scratch runs:
+
+| setting | points kept | rejected | iterations | CPU s | ipeak | ripple |
+|---|---|---|---|---|---|---|
+| reg's: reltol 1e-4, truncation factor 20, 0.5 ns limit | 51,604 | 16,329 | 264,051 | 856 | 0.9229 mA | 80.9 mV |
+| 2 ns limit | 42,765 | 16,526 | 243,219 | 800 | 0.9156 mA | 85.2 mV |
+| 1 ns limit | 45,069 | 16,372 | 248,870 | 801 | 0.9158 mA | 80.9 mV |
+| reltol 1e-3 and factor 2 (the same truncation tolerance, Newton ten times looser) | 51,588 | 16,318 | 249,275 | 824 | 0.9200 mA | 81.0 mV |
+| the same with a 2 ns limit | 42,809 | 16,564 | 230,939 | 751 | 0.9155 mA | 85.2 mV |
+| reltol 3e-4 and factor 6.67 | 51,626 | 16,385 | 257,444 | 836 | 0.9204 mA | 81.0 mV |
+| the same with a 2 ns limit | 42,830 | 16,593 | 237,819 | 797 | 0.9159 mA | 85.2 mV |
+
+(The ripple moves with the limit because the 5 uA window's last burst moves.) A looser Newton
+tolerance at the same truncation tolerance saved 4 %; a 2 ns limit removed 17 % of the points but
+only 7 % of the time, since the points it removes, between bursts, take about two iterations
+each. The time is in the edges: about 300 points a clock period while the pump runs, where the
+truncation tolerance, not the limit, sets the step. reg keeps its setting.
+
+**Runs repeat exactly.** The atest ff_cold deck of the clean clone of 8ea3022 with a truncation
+factor of 20 stopped at 5.10142 us, the instant at which the same deck stopped in the CI run of
+624bbba. A deck that runs through here runs through in CI on a machine of this kind, so each
+setting taken below was also run on every deck that CI makes with it.
+
+**A rerun inside the deck, not taken.** A deck can see its own stop (its last point before both
+its end and its stop condition) and run the analysis again under a tighter setting: regmc's
+sample 4 under reltol 1e-3, which stops at 1.19 us, ran through again under 3e-4 within the
+same ngspice run. The same rerun with only the clock's first edge moved by 0.1 ns (alterparam)
+stopped 0.1 ns later, at the same point of the pump's cycle. signoff voids a run on any ngspice
+error (its spec page), and the first stop prints one, so a rerun cannot keep a stopped run; the
+decks do not do it.
+
+**atest: 1 fF on every node and a truncation factor of 20, tried and dropped.** 24 copies of the
+ff_cold deck (the CI deck of 8ea3022, whose factor of 20 with 100 aF stopped in CI) with 1 fF and
+the factor of 20, the clock's first edge moved by 0 to 2.3 ns: none stopped, at 441 to 500 CPU s
+a copy with six to nine runs at once. Then every deck that CI makes, with the change (scratch
+`signoff sim` runs): the five corners ran through (err_pct -0.166 % at tt, -0.062 % ss_cold,
+-0.040 % ss_hot, -0.089 % ff_cold, +0.003 % ff_hot), and so did the four crossings (+0.004,
++0.001, +0.007 and -0.031 %), but mismatch sample 4 at tt stopped at 21.4 ns, as EN rises, at
+switch 0's well PNP; the other nine samples read -0.450 to +0.160 %. Side by side at tt (twelve
+or more runs at once) the changed deck took 729 s of wall time against 913 s for the CI deck.
+atest keeps ngspice's factor and 100 aF, under which all fifteen of CI's decks ran through in
+the CI runs of 8ea3022 and before.
+
+**corehold: 1 fF and a truncation factor of 20.** The new bench of the core configuration (VOUT
+held at 2.75 V, 1.82 us): 24 shifted ff_cold copies with both, none stopped, 115 to 147 CPU s
+each with six to nine runs at once. Against ngspice's factor of 7 the surplus current moved by
+-0.7 % at tt (14.78 against 14.87 uA) and by at most 0.9 % at the other corners.
+
+**The model's start-up run under regmc's setting.** The run of the model bench that takes the
+macro from enable to 2.40 V reads only that instant, and ran under reg's setting; under reltol
+3e-4 without a shunt one of eighteen ff_cold copies had stopped (above). With regmc's setting
+(reltol 3e-4, truncation factor 20, 1 fF on every node), 24 copies of the ff_cold start-up deck
+(the CI deck of 8ea3022) with the clock's first edge moved by 0 to 2.3 ns: none stopped, 319 to
+466 CPU s each with five to sixteen runs at once. The model bench at the five corners with the
+change (scratch `signoff sim`, sixteen or more runs at once) ran through: t_start_tran 5.849 us
+at tt against 5.845 us in reg, model_startup 2.22 to 5.94 % (ss_hot) against 2.21 to 5.33 % in
+the CI run of 8ea3022, and the start-up runs took 436 to 680 CPU s against 446 to 902 s there.
