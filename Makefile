@@ -21,8 +21,9 @@ bench:
 	$(SIGNOFF) sim signoff/nicop.toml $(BENCH) --corner $(CORNER) --samples 0
 
 # CI: the own measures' tests, then every configuration, whole and side by side, so that the core's
-# runs and its faults fill the cores while the macro's longest runs finish; the later ones at a
-# lower priority (nice 5), so that they take what the macro's runs leave. The first configuration
+# runs and its faults fill the cores while the macro's longest runs finish, all at one priority
+# (signoff's time-outs are of wall time: at nice 5 the core bench's runs, starved by the macro's,
+# passed their 30 minutes; CPU note). The first configuration
 # prints as it runs; the others' logs are printed whole once they have ended, then every
 # configuration's failed checks and verdict again, so that the end of CI's output names them, then
 # the open rows. A failed test or a SIGNOFF FAIL or ERROR (non-zero exit) of any configuration
@@ -35,7 +36,7 @@ test:
 	$(MAKE) --no-print-directory layout rules || status=1; \
 	mkdir -p build/ci; pids=; \
 	for config in $(LATER_CONFIGS); do \
-	  nice -n 5 $(SIGNOFF) run $$config -j $(JOBS) > build/ci/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	  $(SIGNOFF) run $$config -j $(JOBS) > build/ci/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	first=build/ci/$$(basename $(firstword $(CONFIGS)) .toml); \
 	echo "== signoff run $(firstword $(CONFIGS))"; \
