@@ -369,11 +369,15 @@ fresh clone, the older figures of this table) are the next issue's and still ope
      - The 10 uA rows read a third window of reg's five corner runs; the mismatch rows read
        regmc, reg's stimulus and first two windows from enable; solver settings bench by bench,
        each looser one counted over 24 shifted copies; the two configurations side by side; the
-       core bench cut to 5.4 us; the divider-slip fault on a DC bench (atestdc).
-     - the CPU note, from the CI run of 8ea3022
-     - Not met: 1 h 12 min of wall time and 31,052 CPU s on eight cores (CI run of 8ea3022, both
-       configurations SIGNOFF PASS), against 1 h 38 min and 32,319 s before; on two cores about
-       4.5 hours. ci:wall_minutes stays pending with these figures (CPU note).
+       core bench cut to 5.4 us; the divider-slip fault on a DC bench (atestdc); after the failed
+       landing of eb0f525, the stage 2 fault on a 1.82 us held-output bench (corehold, row
+       drive_2v75), the model's start-up run under regmc's setting, reg's time-out at 90
+       minutes, and every failed check printed again at the end of CI's output.
+     - the CPU note, from the CI run of a9b007f
+     - Not met: 1 h 2 min of wall time and 28,065 CPU s on eight cores (CI run of a9b007f, both
+       configurations SIGNOFF PASS), against 1 h 12 min and 31,052 s in the run of 8ea3022 and
+       1 h 38 min and 32,319 s before; on two cores about 3.9 hours. ci:wall_minutes stays
+       pending with these figures (CPU note).
    * - D2
      - The crossings note described the pump before its turn-off kick; its stops and misses
        were listed nowhere.
@@ -417,8 +421,9 @@ fresh clone, the older figures of this table) are the next issue's and still ope
      - The bar is 45 minutes on eight cores; 30 minutes stays the aim, in signoff/pending.
      - ci:wall_minutes in signoff/pending; the CPU note
      - The 45 minutes are not reached (above). The runs that the locked rows ask for cost about
-       30,600 CPU s with eight or more at once (CPU note), and the looser solver settings that
-       would halve a run stopped at switch 0's well PNP.
+       27,600 CPU s of ngspice with eight or more at once (CI run of a9b007f, CPU note); the
+       time is the PSP model's evaluation at the edges, and the looser solver settings that
+       would halve a run stopped at switch 0's well PNP or in CI's own draw.
    * - F4
      - Solver acceptance could ease ipeak or leave CI flaky.
      - medium
@@ -435,7 +440,13 @@ fresh clone, the older figures of this table) are the next issue's and still ope
        stopped at ff_cold in the CI run of 624bbba and was dropped; taken: the factor in the
        model's hold runs (0 of 24 at ff_cold at each hold voltage), and reltol 3e-4 with 1 fF
        in regmc (0 of 24 at tt, seeds 1 to 24). reltol 1e-3 in regmc passed a count of 24 and
-       then stopped in sample 4 of CI's own draw, so a count is a floor, not a proof.
+       then stopped in sample 4 of CI's own draw, so a count is a floor, not a proof. Since runs
+       repeat exactly on this machine, each setting taken after eb0f525 also ran every deck that
+       CI makes with it: the model's start-up run under regmc's setting (0 of 24 at ff_cold, the
+       five corners through) and the new corehold bench under a factor of 20 with 1 fF (0 of 24
+       at ff_cold) were taken; atest with 1 fF and a factor of 20 ran 24 of 24 at ff_cold, its
+       five corners and four crossings through, but stopped in CI's mismatch sample 4 at
+       21.4 ns, and was dropped (solver note).
    * - F5
      - The crossings would go stale again.
      - low

@@ -49,8 +49,9 @@ TCLK ─┼──┤ tmux: TG  ├────►│ clkbuf: ready counter,   �
 
 ## Results
 
-Figures from the CI run of commit 8ea3022 (`.ci/run` on a clean clone with an empty HOME, eight
-cores), which gave SIGNOFF PASS for both configurations. The pump core with its clock buffers is
+Figures from the CI run of commit a9b007f (`.ci/run` on a clean clone with an empty HOME, eight
+cores), which gave SIGNOFF PASS for both configurations; every row but model_startup read as in
+the run of 8ea3022 before it. The pump core with its clock buffers is
 extracted (capacitance only) in every transistor figure; the dividers, comparator and test mux
 are schematic with estimated wire loads, so signoff's own table calls the macro's rows
 schematic. Worst over the five corners unless stated.
@@ -75,27 +76,31 @@ schematic. Worst over the five corners unless stated.
 | function | 2.40 to 2.60 V | 2.491 V | 2.483 V | ss_hot | met |
 | atest_dc (the project's) | within 1 % | -0.030 % | -0.042 % | ss_cold | met |
 | vopen (nicop_core) | at least 2.75 V | 3.277 V | 2.945 V | ss_hot | met (ss_cold 2.963 V, ff_cold 3.582 V, ff_hot 3.535 V; core bench cut to 5.4 us, so a reading still rising) |
-| model_startup | error at most 10 % | 5.31 % | 5.33 % | ss_hot | met (ss_cold 4.56, ff_cold 4.32, ff_hot 2.21 %; model against the extracted core) |
+| drive_2v75 (nicop_core, the project's) | surplus at least 0 uA with VOUT held at 2.75 V | 14.77 uA | 6.25 uA | ss_hot | met (vopen's limit as a current, 5 uA and both dividers drawn; ss_cold 6.55 uA, ff_cold 23.95 uA, ff_hot 23.16 uA) |
+| model_startup | error at most 10 % | 5.37 % | 5.94 % | ss_hot | met (ss_cold 5.18, ff_cold 4.35, ff_hot 2.22 %; model against the extracted core, whose start-up run now takes regmc's setting) |
 | seq_bench | no failed check | 0 | | | met (model) |
 | seq_reset | no unknown output | 0 | | | met (Icarus, RTL) |
 | flow_violations | none | 0 | | | met (routed) |
 | flow_setup | slack at least 0 | 38.98 ns | | slow | met (fast 39.45 ns, routed with extracted parasitics) |
 | flow_hold | slack at least 0 | 0.102 ns | | fast | met (slow 0.594 ns) |
 
-The CI verdicts, run of 8ea3022: signoff/nicop.toml SIGNOFF PASS (lock, spec 21 of 21, faults 2
-of 2) and signoff/nicop_core.toml SIGNOFF PASS (lock, DRC, LVS, extraction, spec, faults 2 of 2).
-The run of 624bbba before it failed only on atest's ff_cold run, which stopped in the solver
-under a truncation factor of 20 (solver note); atest went back to ngspice's 7. The run of
-8ea3022 took 1 h 12 min of wall time and 31,052 CPU s (user), against 1 h 38 min and 32,319 s in the
-run of 28113ec: CI is not yet within the 45 minutes on eight cores that the design review set,
-nor near the specification's aim of 30 minutes, which stands in signoff/pending (CPU note).
+The CI verdicts, run of a9b007f: signoff/nicop.toml SIGNOFF PASS (lock, spec 21 of 21, faults 2
+of 2) and signoff/nicop_core.toml SIGNOFF PASS (lock, DRC, LVS, extraction, spec 3 of 3, faults 2
+of 2). The run of a9b007f took 1 h 2 min of wall time and 28,065 CPU s (user), against 1 h 12 min
+and 31,052 s in the run of 8ea3022 and 1 h 38 min and 32,319 s in that of 28113ec: CI is not yet
+within the 45 minutes on eight cores that the design review set, nor near the specification's
+aim of 30 minutes, which stands in signoff/pending (CPU note). The CI run of eb0f525 failed
+without naming the failed item (most likely reg's ss_cold run at its 50-minute time-out on a
+slower machine; CPU note): reg's time-out is now 90 minutes, and `make test` ends with every
+configuration's failed checks.
 
 Four faults, each a patch applied to a copy, are planted in CI, and all four are caught: a 2 %
 ratio slip in the test divider fails atest_dc at every corner (-2.03 % at tt), switch wells tied
 to their input node fail LVS, the sequencer's window bounds swapped fail seq_bench (5 failed
 checks), and stage 2's capacitor drawn at a quarter of its area (moving the model's Voc and
-Rout) leaves the unregulated output short at the slow corners, so vopen misses (2.527 V at
-ss_hot, 2.545 V at ss_cold). `make test` writes each configuration's whole table to
+Rout) leaves the pump short of 5 uA and the dividers at 2.75 V at the slow corners, so
+drive_2v75 misses (-2.38 uA at ss_hot, -1.98 uA at ss_cold; its unregulated output read 2.527 V
+and 2.545 V there in the CI run of 8ea3022, when the fault was aimed at vopen). `make test` writes each configuration's whole table to
 build/signoff/NAME/spec/table.md. The design notes give the schematic figures where they differ,
 and the crossings of the ranges (every row met at all four on the final decks; one case that no
 row can set stands in signoff/pending).
@@ -134,7 +139,7 @@ missing). `make sim` also leaves the start-up plot of its run in build/sim/.
 The project needs `signoff`, the machine's sign-off command, with ngspice, Magic, Netgen, KLayout
 and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict. Only SIGNOFF PASS is
 signed off; SIGNOFF OPEN means that everything that failed is on the pending list. In the CI
-run of 8ea3022 both configurations ended SIGNOFF PASS; the rows left in the pending list are the
+run of a9b007f both configurations ended SIGNOFF PASS; the rows left in the pending list are the
 project's own, which signoff does not judge: the specification's aim for CI's time, and one
 crossing of the ranges that no row can set (the passives against the transistors).
 

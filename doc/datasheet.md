@@ -93,15 +93,15 @@ and C from a charge run, and compares the model's start-up with the macro's on t
 
 | corner | Voc | Rout | C | start-up, transistors | start-up, model | error |
 |---|---|---|---|---|---|---|
-| tt | 5.610 V | 112.6 kOhm | 41.09 pF | 5.845 us | 5.535 us | -5.3 % |
-| ss_cold | 4.716 V | 125.2 kOhm | 37.01 pF | 7.999 us | 7.635 us | -4.6 % |
-| ss_hot | 4.702 V | 118.0 kOhm | 37.04 pF | 7.800 us | 7.385 us | -5.3 % |
-| ff_cold | 6.710 V | 111.5 kOhm | 45.14 pF | 4.792 us | 4.585 us | -4.3 % |
-| ff_hot | 8.398 V | 150.4 kOhm | 45.17 pF | 4.893 us | 4.785 us | -2.2 % |
+| tt | 5.610 V | 112.6 kOhm | 41.09 pF | 5.849 us | 5.535 us | -5.4 % |
+| ss_cold | 4.716 V | 125.2 kOhm | 37.01 pF | 8.052 us | 7.635 us | -5.2 % |
+| ss_hot | 4.702 V | 118.0 kOhm | 37.04 pF | 7.851 us | 7.385 us | -5.9 % |
+| ff_cold | 6.710 V | 111.5 kOhm | 45.14 pF | 4.793 us | 4.585 us | -4.3 % |
+| ff_hot | 8.398 V | 150.4 kOhm | 45.17 pF | 4.894 us | 4.785 us | -2.2 % |
 
-*Model bench in the CI runs of commits 624bbba and 8ea3022 (the same model decks, whose hold runs
-now take a truncation factor of 20; solver note), core extracted, the other blocks schematic;
-Voc, Rout and C from the transistors, the start-up of the model from Icarus.*
+*Model bench in the CI run of commit a9b007f (hold runs under a truncation factor of 20, the
+macro's start-up run under regmc's setting; solver note), core extracted, the other blocks
+schematic; Voc, Rout and C from the transistors, the start-up of the model from Icarus.*
 
 Voc is the line through the start-up range, so it lies far above what the pump reaches open loop
 (3.37 V at 5 uA at tt): the model serves start-up and regulation, not the unregulated output.
@@ -220,7 +220,7 @@ peak supply current, and that is where we do see the gain (2.4 times lower).
 
 ## Results
 
-From the CI run of commit 8ea3022, SIGNOFF PASS for both configurations (the README's table).
+From the CI run of commit a9b007f, SIGNOFF PASS for both configurations (the README's table).
 The pump core with its clock buffers is extracted (capacitance only) in every
 transistor figure, and the dividers, comparator and test mux are schematic with estimated wire
 loads. Worst over the five corners unless stated.
@@ -245,7 +245,8 @@ loads. Worst over the five corners unless stated.
 | function | 2.40 to 2.60 V | 2.491 V | 2.483 V | ss_hot | met |
 | atest_dc (the project's) | within 1 % | -0.030 % | -0.042 % | ss_cold | met |
 | vopen (nicop_core) | at least 2.75 V | 3.277 V | 2.945 V | ss_hot | met (ss_cold 2.963 V, ff_cold 3.582 V, ff_hot 3.535 V; core bench cut to 5.4 us, so a reading still rising) |
-| model_startup | error at most 10 % | 5.31 % | 5.33 % | ss_hot | met (ss_cold 4.56, ff_cold 4.32, ff_hot 2.21 %; model against the extracted core) |
+| drive_2v75 (nicop_core, the project's) | surplus at least 0 uA with VOUT held at 2.75 V | 14.77 uA | 6.25 uA | ss_hot | met (vopen's limit as a current, 5 uA and both dividers drawn; ss_cold 6.55 uA, ff_cold 23.95 uA, ff_hot 23.16 uA) |
+| model_startup | error at most 10 % | 5.37 % | 5.94 % | ss_hot | met (ss_cold 5.18, ff_cold 4.35, ff_hot 2.22 %; model against the extracted core, whose start-up run now takes regmc's setting) |
 | seq_bench | no failed check | 0 | | | met (model) |
 | seq_reset | no unknown output | 0 | | | met (Icarus, RTL) |
 | flow_violations | none | 0 | | | met (routed) |

@@ -171,8 +171,11 @@ crossed its 50-minute time-out at that speed. So:
 - reg's time-out is 90 minutes and the model bench's 45 (its ss_cold run took 17.8 minutes here);
 - `make test` prints every configuration's failed checks with their items and its last line
   again after all the logs, so that the end of CI's output names what failed;
-- the core configuration runs at nice 5 beside the macro's, so that its runs fill what the
-  macro's leave rather than share the cores with reg's longest runs.
+- tried and dropped: the core configuration at nice 5 beside the macro's, so that its runs would
+  fill what the macro's leave. signoff's time-outs are of wall time, and in the CI run of fc47126
+  the core bench's five runs, starved by the macro's, passed their 30 minutes ('ngspice had not
+  finished after 30 minutes'); that run was stopped, and commit a9b007f runs both
+  configurations at one priority again.
 
 Measured before they were taken, each on scratch runs of the CI decks (solver note):
 
@@ -183,26 +186,62 @@ Measured before they were taken, each on scratch runs of the CI decks (solver no
 | the model's start-up run under regmc's setting (reltol 3e-4, factor 20, 1 fF) | the five start-up runs | 446 to 902 CPU s, 3,165 s in all, in the run of 8ea3022 (sampled) | 436 to 680 s, 2,627 s in all, with sixteen or more runs at once (scratch runs) |
 | reg under a 2 ns step limit, or a looser Newton tolerance | reg at tt, 9.7 us | 856 CPU s | 800 and 824 s (7 and 4 %); not taken, since reg reads the edge current and the points removed are cheap ones |
 
+## The run of a9b007f
+
+On a clean clone with an empty HOME, eight cores, nothing else running (`.ci/run` under
+/usr/bin/time): 1 h 2 min 27 s of wall time and 28,065 CPU s (user, 751 % of one core on
+average), both configurations SIGNOFF PASS; every row read as in the run of 8ea3022 but
+model_startup (2.22 to 5.94 %) and the new drive_2v75. Each run's CPU time is the user time of
+its ngspice process, sampled every 5 s from /proc while CI ran:
+
+| bench | runs | mean a run | longest | in all | the same in 8ea3022 |
+|---|---|---|---|---|---|
+| reg | 5, one a corner | 1,287 s | 1,760 s (ss_cold) | 6,436 s | 6,315 s |
+| regmc | 10 samples at tt | 677 s | 754 s | 6,775 s | 6,387 s |
+| atest | 15: five corners, ten samples | 488 s | 695 s (ss_cold) | 7,314 s | 7,912 s |
+| model | 20 ngspice runs, four a corner | 136 s | 495 s (the ss_cold start-up) | 2,715 s | 4,407 s |
+| cmp | 30 samples | 11 s | 15 s | 334 s | 370 s |
+| off | 1, ff_hot | 63 s | | 63 s | 74 s |
+| atestdc | 5, one a corner | 3 s | 5 s | 16 s | 25 s |
+| fault atest_divider_slip | atestdc at five corners | 4 s | 6 s | 20 s | 21 s |
+| core (nicop_core.toml) | 5, one a corner | 564 s | 594 s (ss_cold) | 2,822 s | 2,598 s |
+| corehold (nicop_core.toml, new) | 5, one a corner | 135 s | 146 s (ss_cold) | 675 s | |
+| fault stage2_cap_quarter | corehold at five corners | 86 s | 92 s (ff_cold) | 429 s | 2,484 s (core at five corners) |
+| all ngspice runs | | | | 27,598 s | 30,594 s |
+
+signoff's own times: nicop.toml spec 3,718 s and faults 15 s of wall time; nicop_core.toml spec 1,034 s and
+faults 221 s (1,229 s in 8ea3022). On two cores the run would take at least 28,065 / 2 = 14,000 s,
+about 3.9 hours, against CI's 120 minutes.
+
+The stage 2 fault's move took about 2,000 CPU s off and the model bench about 1,700 s (its
+start-up runs under regmc's setting, and its hold runs, which ran no differently, cost less in
+this run). The other benches moved by up to 9 % with unchanged decks, this machine's spread
+between runs. reg's ss_cold run took 1,760 CPU s and ended 38 minutes into signoff's run;
+atest, submitted after reg and regmc in the locked rows' order, and the model bench after it,
+filled the remaining 24 minutes.
+
 ## Where CI stands
 
-The last green CI run, of commit 8ea3022, took 1 h 12 min of wall time and 31,052 CPU s (user),
+The last green CI run, of commit a9b007f, took 1 h 2 min of wall time and 28,065 CPU s (user),
 eight cores, both configurations SIGNOFF PASS. The bar that the design review set, 45 minutes on
 eight cores (about 18,000 CPU s), is not met, nor the specification's aim of 30 minutes, which
 stands in signoff/pending as the project's own row ci:wall_minutes. On two cores the same runs
-would take at least 31,052 / 2 = 15,500 s, about 4.3 hours, against CI's 120 minutes.
+would take about 3.9 hours against CI's 120 minutes.
 
 What the locked rows ask for sets the floor: five reg runs, ten regmc samples from enable,
 fifteen atest runs, the model bench at five corners and the core bench at five, each run of the
-whole macro 500 to 1,650 CPU s with eight or more at once. 30,600 CPU s of ngspice need 64
-minutes on eight cores even if every run overlapped perfectly; 45 minutes need about a third less
-a run. The levers left:
+whole macro 450 to 1,760 CPU s with eight or more at once; 27,600 CPU s of ngspice need 58
+minutes on eight cores even if every run overlapped perfectly. The time of a run is the PSP
+model's evaluation at the edges, about 300 time points a clock period while the pump runs
+(solver note), which no solver option tried here moves by more than a few per cent without a
+stop somewhere in CI's own draw. The levers left:
 
-- A looser solver setting in the benches that read no edge current. Each one tried here (reltol
-  1e-3 in regmc, a truncation factor of 20 in atest and core) stopped at switch 0's well PNP
-  somewhere (solver note), so a next step is to find why Newton fails there rather than to count
-  more settings.
-- The cost of a time point: the macro's device count, and the extracted core's capacitors.
-- The run's tail: the model bench is submitted after atest (the locked rows' order), so its five
-  start-up runs end the run with few others beside them (the ss_cold one 902 CPU s).
-- The stage 2 capacitor fault reruns the core bench at five corners (2,484 s); only the slow
-  corners catch it.
+- atest's fifteen 7.5 us runs (7,314 s) are the largest block: a shorter fit span (six 0.75 us
+  intervals read -0.15 % at ff_cold_passive_slow against -0.245 % with 1 us; atest-reading
+  note) would take a fifth off, once run at every corner, sample and crossing; a looser setting
+  needs one that runs through CI's own sample 4 (1 fF with a truncation factor of 20 stopped
+  there at 21.4 ns).
+- reg's ss_cold run (1,760 CPU s, 29 minutes; 38 minutes of wall time with the machine shared)
+  bounds the wall time from below; reg reads the edge current and keeps its setting.
+- The run's order: atest and the model bench, submitted last, fill its last 24 minutes.
+- Fewer devices a time point (the macro's PSP count) or a shorter start-up, both design changes.

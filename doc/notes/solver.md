@@ -279,7 +279,7 @@ run, the macro from enable to 2.40 V, already ran under reg's setting; under rel
 stopped in one of eighteen copies at ff_cold, and under 2e-4 sixteen ran through before the count
 was cut short, so it keeps reg's setting.
 
-## Where a run's time goes, and the settings of atest and corehold (commit after eb0f525)
+## Where a run's time goes, and the settings of atest, corehold and the model's start-up (commits fc47126 and a9b007f)
 
 **Where the time goes.** `perf record` on a 1 us copy of reg's tt deck (the CI deck of 8ea3022,
 extracted core): 52 % of the time in the PSP model's evaluation (psp103.osdi), 13 % in the maths
