@@ -181,7 +181,7 @@ Measured before they were taken, each on scratch runs of the CI decks (solver no
 
 | lever | measured on | before | after |
 |---|---|---|---|
-| the stage 2 fault aimed at corehold, a new 1.82 us bench of the core configuration with VOUT held at 2.75 V (its own row drive_2v75) | the core configuration | five 5.4 us core runs for the fault (2,484 CPU s in the run of 8ea3022) | five corehold runs for the row and five for the fault, 115 to 147 CPU s each with six to nine runs at once |
+| the stage 2 fault aimed at corehold, a new 1.82 us bench of the core configuration with VOUT held at 2.75 V (its own row drive_2v75) | the core configuration | five 5.4 us core runs for the fault (2,484 CPU s in the run of 8ea3022) | five corehold runs for the row and five for the fault; the 24 ff_cold copies of its count took 115 to 147 CPU s each with six to nine runs at once |
 | atest: 1 fF on every node and a truncation factor of 20 | atest at tt, side by side, twelve or more runs at once | 913 s of wall time (the CI deck) | 729 s; not taken: CI's mismatch sample 4 stopped at 21.4 ns with it (solver note) |
 | the model's start-up run under regmc's setting (reltol 3e-4, factor 20, 1 fF) | the five start-up runs | 446 to 902 CPU s, 3,165 s in all, in the run of 8ea3022 (sampled) | 436 to 680 s, 2,627 s in all, with sixteen or more runs at once (scratch runs) |
 | reg under a 2 ns step limit, or a looser Newton tolerance | reg at tt, 9.7 us | 856 CPU s | 800 and 824 s (7 and 4 %); not taken, since reg reads the edge current and the points removed are cheap ones |

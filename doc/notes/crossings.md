@@ -110,7 +110,7 @@ crossing cannot be a row (the passives against the transistors), so only this no
 The core configuration's bench for its own row drive_2v75 (added after commit eb0f525): the core
 with VOUT held at 2.75 V, 5 uA and both dividers, and the pump's surplus current over ten clock
 periods (scratch `signoff sim sweeps/crossings.toml corehold` runs of the final deck, truncation
-factor 20 with 1 fF).
+factor 20 with 1 fF; core extracted, dividers on their schematic).
 
 | crossing | surplus at 2.75 V | dividers' current |
 |---|---|---|

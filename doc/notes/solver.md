@@ -310,8 +310,9 @@ truncation tolerance, not the limit, sets the step. reg keeps its setting.
 
 **Runs repeat exactly.** The atest ff_cold deck of the clean clone of 8ea3022 with a truncation
 factor of 20 stopped at 5.10142 us, the instant at which the same deck stopped in the CI run of
-624bbba. A deck that runs through here runs through in CI on a machine of this kind, so each
-setting taken below was also run on every deck that CI makes with it.
+624bbba. So a CI run on this machine makes the runs that scratch runs of its decks make (another
+machine's floating point was not tried), and each setting taken below was also run on every
+deck that CI makes with it.
 
 **A rerun inside the deck, not taken.** A deck can see its own stop (its last point before both
 its end and its stop condition) and run the analysis again under a tighter setting: regmc's
@@ -331,7 +332,8 @@ a copy with six to nine runs at once. Then every deck that CI makes, with the ch
 switch 0's well PNP; the other nine samples read -0.450 to +0.160 %. Side by side at tt (twelve
 or more runs at once) the changed deck took 729 s of wall time against 913 s for the CI deck.
 atest keeps ngspice's factor and 100 aF, under which all fifteen of CI's decks ran through in
-the CI runs of 8ea3022 and before.
+the CI runs of 8ea3022 and a9b007f. (All these scratch runs, as CI's, have the core extracted
+and the other blocks on their schematics.)
 
 **corehold: 1 fF and a truncation factor of 20.** The new bench of the core configuration (VOUT
 held at 2.75 V, 1.82 us): 24 shifted ff_cold copies with both, none stopped, 115 to 147 CPU s
