@@ -1,6 +1,11 @@
 # NICOP: regulated 2.5 V charge pump on IHP SG13G2
 
 SIGNOFF ?= signoff
+# the machine's tools, as .ci/run sets them
+PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PDK_ROOT FLOW_HOME PYTHON_EXE
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
@@ -9,7 +14,7 @@ CORNER ?= tt
 all: test
 
 # main job: the whole macro regulating at one corner, and its start-up plot in build/sim/
-sim: plot-tools
+sim: layout plot-tools
 	$(SIGNOFF) sim signoff/nicop.toml reg --corner $(CORNER) --samples 0
 	@mkdir -p build/sim
 	gnuplot -c sweeps/datasheet/startup.gp build/signoff/nicop.sim.reg/spec/reg/$(CORNER)/reg.dat \
@@ -17,7 +22,7 @@ sim: plot-tools
 	@echo "start-up plot: build/sim/startup_$(CORNER).png"
 
 # any bench at one corner, e.g. make bench BENCH=core CORNER=ss_cold
-bench:
+bench: layout
 	$(SIGNOFF) sim signoff/nicop.toml $(BENCH) --corner $(CORNER) --samples 0
 
 # CI: the own measures' tests, then every configuration, whole and side by side, so that the core's
@@ -83,34 +88,34 @@ clean:
 	rm -rf build spec
 
 # own LU.b and wide-line space measure, on the drawn core unless GDS and TOP say otherwise
-PYTHON_EXE ?= python3
-GDS ?= build/layout/nicop_core.gds
+DRAWN_GDS := build/layout/nicop_core.gds
+GDS ?= $(DRAWN_GDS)
 TOP ?= nicop_core
 
 .PHONY: rules rules-test
 
-rules:
+rules: $(if $(filter $(DRAWN_GDS),$(GDS)),layout)
 	$(PYTHON_EXE) layout/rules.py $(GDS) $(TOP)
 
 rules-test:
 	$(PYTHON_EXE) tests/rules/run.py
 
 # the crossings of the specification's ranges, once outside CI, e.g. make crossings BENCH=cmp
-crossings:
+crossings: layout
 	@for corner in ss_cold_hv ff_hot_lv ss_cold_passive_fast ff_cold_passive_slow; do \
 	  $(SIGNOFF) sim sweeps/crossings.toml $(BENCH) --corner $$corner --samples 0; \
 	done
 
 # the self-test sequencer: its bench around the model with the reset test, and the stock flow in build/flow
-seq:
+seq: layout
 	$(SIGNOFF) sim signoff/nicop.toml seq --corner tt --samples 0
 
-flow:
+flow: layout
 	$(SIGNOFF) sim signoff/nicop.toml flow --corner tt --samples 0
 
-# gnuplot for the plots, from Debian's gnuplot-nox where it is missing
+# gnuplot draws the plots; nothing is installed here
 plot-tools:
-	@command -v gnuplot >/dev/null || { apt-get update && apt-get install -y gnuplot-nox; }
+	@command -v gnuplot >/dev/null || { echo "gnuplot is missing: install Debian's gnuplot-nox" >&2; exit 1; }
 
 # The datasheet's runs and plots, outside CI: the core into no load, 40 and 10 MOhm with its
 # charge control present and shorted (the patch, on a copy of the project), extracted, the
