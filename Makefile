@@ -59,12 +59,13 @@ test:
 	$(MAKE) --no-print-directory pending; exit $$status
 
 # the own measures: ATEST's settled-ratio extrapolation, the model bench's figures, the layout-rules
-# script and the flow's report reading
+# script, the flow's report reading and the datasheet's tables
 unit:
 	tclsh tests/atest_settled.tcl
 	tclsh tests/model/measure.tcl
 	$(PYTHON_EXE) tests/rules/run.py
 	tclsh tests/flow_reports.tcl
+	tclsh tests/datasheet/table.tcl
 
 signoff:
 	@status=0; for config in $(CONFIGS); do \
@@ -106,7 +107,7 @@ crossings: layout
 	  $(SIGNOFF) sim sweeps/crossings.toml $(BENCH) --corner $$corner --samples 0; \
 	done
 
-# the self-test sequencer: its bench around the model with the reset test, and the stock flow in build/flow
+# the self-test sequencer: its bench around the model with the reset test, and the stock flow (its run folder under build/signoff)
 seq: layout
 	$(SIGNOFF) sim signoff/nicop.toml seq --corner tt --samples 0
 
@@ -117,25 +118,30 @@ flow: layout
 plot-tools:
 	@command -v gnuplot >/dev/null || { echo "gnuplot is missing: install Debian's gnuplot-nox" >&2; exit 1; }
 
-# The datasheet's runs and plots, outside CI: the core into no load, 40 and 10 MOhm with its
-# charge control present and shorted (the patch, on a copy of the project), extracted, the
-# 10 MOhm pair again on the schematic, and reg at tt for the start-up and regulation plots.
-# Three runs at a time, each timed; every run's figures land in build/datasheet/figures.txt.
+# The datasheet's runs and plots, outside CI: the core with its charge control present and shorted
+# (the patch, on a copy of the project), extracted and on the schematic, with VOUT held at each of
+# DATASHEET_HOLDS and the pump's nodes started below and above; reg with the macro's supply split
+# by block (spikes) at ff_cold and tt; reg at tt for the start-up and regulation plots. Three runs
+# at a time, each timed; every run's output lands in build/datasheet/figures.txt and the datasheet's
+# tables in build/datasheet/tables.md.
 DATASHEET := build/datasheet
-DATASHEET_LOADS := 1e15 40e6 10e6
-DATASHEET_RUNS := $(foreach load,$(DATASHEET_LOADS),present_$(load) shorted_$(load)) \
-  present_sch_10e6 shorted_sch_10e6 reg_tt
-# the schematic core settles about 0.13 V below the extracted one, so its runs start lower
-SCHEMATIC_VOC := 3.68
+DATASHEET_HOLDS := 3.78 3.83 3.88
+DATASHEET_RUNS := $(foreach control,present shorted,$(foreach view,ext sch,$(foreach hold,$(DATASHEET_HOLDS), \
+  cc_$(control)_$(view)_$(hold)_below cc_$(control)_$(view)_$(hold)_above))) spikes_ff_cold spikes_tt reg_tt
+# the pump's nodes start this far below or above the core bench's line
+OFFSET_below := -0.1
+OFFSET_above := 0.1
 RUN_TIMED := bash -c 'TIMEFORMAT="cpu_s = %U user, %S sys"; time "$$@"' timed
 
 datasheet: layout plot-tools
 	rm -rf $(DATASHEET)
+	tclsh tests/datasheet/table.tcl
 	$(MAKE) --no-print-directory $(DATASHEET)/copy
 	$(MAKE) --no-print-directory -j3 $(DATASHEET_RUNS:%=$(DATASHEET)/%.txt)
 	cat $(DATASHEET_RUNS:%=$(DATASHEET)/%.txt) > $(DATASHEET)/figures.txt
+	tclsh sweeps/datasheet/table.tcl $(DATASHEET) > $(DATASHEET)/tables.md
 	$(MAKE) --no-print-directory datasheet-plots
-	@cat $(DATASHEET)/figures.txt
+	@cat $(DATASHEET)/tables.md
 
 # the plots of the last make datasheet, again
 datasheet-plots: plot-tools
@@ -144,9 +150,9 @@ datasheet-plots: plot-tools
 	gnuplot -c sweeps/datasheet/regulation.gp $(DATASHEET)/reg_tt/spec/reg/tt_iload_5u/reg.dat \
 	  doc/datasheet_regulation.png "Regulation at tt, 5 uA and 20 pF, core extracted (reg)"
 	gnuplot -c sweeps/datasheet/edge_current.gp \
-	  $(DATASHEET)/present_10e6/spec/chargecontrol/tt_rload_*/chargecontrol.dat \
-	  $(DATASHEET)/shorted_10e6/spec/chargecontrol/tt_rload_*/chargecontrol.dat \
-	  doc/datasheet_edge_current.png "Core supply current, tt, 10 MOhm, core extracted (chargecontrol)"
+	  $(DATASHEET)/cc_present_ext_3.83_below/spec/chargecontrol/tt_*/chargecontrol.dat \
+	  $(DATASHEET)/cc_shorted_ext_3.83_below/spec/chargecontrol/tt_*/chargecontrol.dat \
+	  doc/datasheet_edge_current.png "Core supply current, tt, VOUT held at 3.83 V, core extracted (chargecontrol)"
 
 # the shorted version: a copy of the project with the patch applied and its own drawn core
 $(DATASHEET)/copy:
@@ -155,29 +161,21 @@ $(DATASHEET)/copy:
 	cd $@ && patch -p1 < sweeps/datasheet/charge_control_shorted.patch
 	$(MAKE) --no-print-directory -C $@ layout > $@.layout.log 2>&1 || { tail -20 $@.layout.log; exit 1; }
 
-$(DATASHEET)/present_sch_%.txt:
-	$(RUN_TIMED) $(SIGNOFF) sim sweeps/datasheet.toml chargecontrol --corner tt --samples 0 \
-	  --schematic --at rload=$* --at voc=$(SCHEMATIC_VOC) --out $(DATASHEET)/present_sch_$* > $@.part 2>&1
+# one comparison run, cc_CONTROL_VIEW_VHOLD_START; the shorted ones run in the copy
+cc_word = $(word $(1),$(subst _, ,$*))
+$(DATASHEET)/cc_%.txt:
+	cd $(if $(filter shorted,$(call cc_word,1)),$(DATASHEET)/copy,.) && $(RUN_TIMED) $(SIGNOFF) sim \
+	  sweeps/datasheet.toml chargecontrol --corner tt --samples 0 $(if $(filter sch,$(call cc_word,2)),--schematic) \
+	  --at vhold=$(call cc_word,3) --at offset=$(OFFSET_$(call cc_word,4)) \
+	  --out $(abspath $(DATASHEET))/cc_$* > $(abspath $@).part 2>&1
 	mv $@.part $@
 
-$(DATASHEET)/shorted_sch_%.txt:
-	cd $(DATASHEET)/copy && $(RUN_TIMED) $(SIGNOFF) sim sweeps/datasheet.toml chargecontrol \
-	  --corner tt --samples 0 --schematic --at rload=$* --at voc=$(SCHEMATIC_VOC) --out $(CURDIR)/$(DATASHEET)/shorted_sch_$* \
-	  > $(CURDIR)/$@.part 2>&1
-	mv $@.part $@
-
-$(DATASHEET)/present_%.txt:
-	$(RUN_TIMED) $(SIGNOFF) sim sweeps/datasheet.toml chargecontrol --corner tt --samples 0 \
-	  --at rload=$* --out $(DATASHEET)/present_$* > $@.part 2>&1
-	mv $@.part $@
-
-$(DATASHEET)/shorted_%.txt:
-	cd $(DATASHEET)/copy && $(RUN_TIMED) $(SIGNOFF) sim sweeps/datasheet.toml chargecontrol \
-	  --corner tt --samples 0 --at rload=$* --out $(CURDIR)/$(DATASHEET)/shorted_$* \
-	  > $(CURDIR)/$@.part 2>&1
+$(DATASHEET)/spikes_%.txt:
+	$(RUN_TIMED) $(SIGNOFF) sim sweeps/datasheet.toml spikes --corner $* --samples 0 \
+	  --out $(abspath $(DATASHEET))/spikes_$* > $(abspath $@).part 2>&1
 	mv $@.part $@
 
 $(DATASHEET)/reg_tt.txt:
 	$(RUN_TIMED) $(SIGNOFF) sim signoff/nicop.toml reg --corner tt --samples 0 --at iload=5u \
-	  --out $(DATASHEET)/reg_tt > $@.part 2>&1
+	  --out $(abspath $(DATASHEET))/reg_tt > $(abspath $@).part 2>&1
 	mv $@.part $@

@@ -29,7 +29,8 @@ xben EN enr vdrv 0 sg13g2_buf_1
 xbtm TM 0 vdrv 0 sg13g2_buf_1
 xbtclk TCLK 0 vdrv 0 sg13g2_buf_1
 
-vvref vrefs 0 {vref}
+* reference rising with the supplies, so the operating point has every node at 0 V (solver note)
+vvref vrefs 0 pwl(0 0 20n {vref})
 rvref vrefs VREF 5k
 
 xdut vdd 0 EN CLK TCLK TM VREF VOUT ATEST REG nicop

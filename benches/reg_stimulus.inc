@@ -24,7 +24,10 @@ xbtm TM 0 vdrv 0 sg13g2_buf_1
 xbtclk TCLK 0 vdrv 0 sg13g2_buf_1
 
 * reference, 5 kOhm source impedance
-vvref vrefs 0 {vref}
+* It rises with the supplies, so the operating point is the one with every node at 0 V: held at
+* VREF while VDD was 0, the operating point failed at ss_cold once the regulation flag became a
+* nor2_1 (solver note)
+vvref vrefs 0 pwl(0 0 20n {vref})
 rvref vrefs VREF 5k
 
 xdut vdd 0 EN CLK TCLK TM VREF VOUT ATEST REG nicop

@@ -347,9 +347,9 @@ Held on commit 086c4ae, whose circuit gave SIGNOFF PASS for both configurations 
 28113ec, by reading the project and running it on clean clones (the whole ``.ci/run``, ``make
 sim``, the comparator bench at five corners, reg cut at 3.5 us under eight solver settings, and
 the core bench at two crossings). D1, D2, D9 and F1 to F5 (a review of the plan that answered
-them) are taken up here with the minor circuit findings; D3 to D8 (the model's equation and
-comparator delay, the sequencer's window edges, the datasheet's comparison, ``make sim`` on a
-fresh clone, the older figures of this table) are the next issue's and still open.
+them) were taken up first with the minor circuit findings, then D3 to D8 (the model's equation
+and comparator delay, the sequencer's window edges, the datasheet's comparison, ``make sim`` on a
+fresh clone, the older figures of this table).
 
 .. list-table::
    :header-rows: 1
@@ -398,6 +398,59 @@ fresh clone, the older figures of this table) are the next issue's and still ope
      - Runs through everywhere: offset -0.10 to -0.97 mV at the crossings, delay 18.6 to 26.1 ns;
        against the runs without the shunt the offset moved by at most 0.03 mV and the delay grew
        by 1.0 to 1.6 ns. Offset sigma over 30 samples at tt: 0.999 mV (CI run of 8ea3022).
+   * - D3
+     - The model scheduled its comparator's decision with a transport delay, so EN falling
+       within 30 ns of a trip left the comparator at 1 with EN low; on the next enable REG rose
+       at the ready count with VOUT at 0 V and the pump never ran (19 of 400 random EN drops).
+     - high
+     - An inertial comparator delay, gated by EN, so an EN drop cancels a pending trip.
+     - seq bench, EN-drop case
+     - RESULT-PENDING
+   * - D4
+     - The model's Voc was a line through two held core runs, above Vin + N Vclk at the fast
+       corners, with VDD nowhere in it; the fit floored a rising current instead of refusing
+       it, and its test asserted the swapped answer.
+     - high
+     - RESULT-PENDING
+     - model bench at every corner; tests of the fit (tests/model/)
+     - RESULT-PENDING
+   * - D5
+     - Eight mutants of the sequencer's window still passed its bench; no start landed at
+       LO - 1, LO, HI or HI + 1, and reset was never released with EN high.
+     - medium
+     - Directed cases at the window's edges, a short EN pulse, reset released with EN high, and a
+       second logic fault (``>`` for ``>=`` at LO).
+     - seq bench and its two faults; the flow bench's derate read-back
+     - RESULT-PENDING
+   * - D6
+     - The datasheet's charge-control outputs lay within 9 mV of their starts while still
+       rising, the edge energy was a mean current times a window, and the clock-edge spikes that
+       set ipeak were not split.
+     - medium
+     - Outputs settled from starts on both sides with their residual; energy integrated over each
+       edge's window by kind of edge; the spikes split by cell.
+     - ``make datasheet`` (outside CI)
+     - RESULT-PENDING
+   * - D7
+     - ``make sim`` failed on a fresh clone (no drawn core), ran apt-get, and the README named
+       neither the tools' variables nor iverilog, yosys and openroad.
+     - medium
+     - Every target that simulates or measures builds the drawn core first; the Makefile takes
+       .ci/run's defaults for PDK_ROOT, FLOW_HOME and PYTHON_EXE; nothing is installed outside
+       CI; the README lists every tool that CI checks for, and gnuplot.
+     - a fresh clone of commit 0315529, ``make sim`` with an empty HOME and none of the three
+       variables set; ``make rules``, ``make bench BENCH=cmp CORNER=ff_cold`` and ``make
+       crossings BENCH=cmp`` on another fresh clone of it
+     - ``make sim`` built the core, ran reg at tt (every reg row met, start-up 5.845 us, ipeak
+       0.923 mA, extracted core) and left build/sim/startup_tt.png; the other three targets
+       ran through. gnuplot had to be installed on the machine first, as the README says.
+   * - D8
+     - This table carried figures from before the turn-off kick, marked only "CI run".
+     - low
+     - Every result names the run that made it, from the final CI run where a row reads it, and
+       from single runs on the final circuit where no row does.
+     - this table
+     - RESULT-PENDING
    * - F1
      - Mismatch rows moved to the test-mode bench would drop start-up from enable.
      - high

@@ -739,11 +739,13 @@ proc route {net n k ends} {
 }
 
 # cells, left to right
+# xreg and xg1l keep the places of the wider cells they replaced (an and2_2 and an inv_2), filled,
+# so that every track to their right stays where it was
 foreach {name type} {
     xckn inv_1  xckp inv_1  xckd inv_1  xgate nor2_1  xgn inv_1  xenn inv_1  xenbuf inv_1
-    xcntrst nor2_1  xcntr inv_1  xrund nor2_1  xft fill_1  xreg and2_2  xenb inv_2  xccgate inv_1
+    xcntrst nor2_1  xcntr inv_1  xrund nor2_1  xft fill_1  xreg nor2_1  xfreg1 fill_1  xfreg2 fill_1  xenb inv_2  xccgate inv_1
     xp1low nor2_1  xp1buf buf_1  xp2low nor2_1  xp2buf buf_1
-    xa1n nand3_1  xa1 inv_1  xd1drv inv_1  xx1 inv_1  xg1l inv_2  xx3 nand2_1  xk1 inv_1  xk3 nand2_1
+    xa1n nand3_1  xa1 inv_1  xd1drv inv_1  xx1 inv_1  xg1l inv_1  xfg1l fill_1  xx3 nand2_1  xk1 inv_1  xk3 nand2_1
     xa2n nand3_1  xa2 inv_1  xd2drv inv_1  xx2 inv_1  xx4 nand2_1  xk2 inv_1
 } { std $name sg13g2_$type }
 set row1_end $rowx
@@ -759,9 +761,9 @@ route x3 1 0 {xx3.Y drv:168.0}
 route EN 1 1 {edge xenn.A xenb.A xccgate.A}
 route a1 1 1 {xa1.Y xx1.A xg1l.A xx3.A xk1.A xk3.A}
 route x4 1 1 {xx4.Y drv:230.0}
-route CMP 1 2 {edge xrund.A xreg.B}
+route CMP 1 2 {edge xrund.A}
 route F3 1 2 "xp1low.B drv:[col xp3 1]"
-route REG 1 3 {edge xreg.X}
+route REG 1 3 {edge xreg.Yd}
 route ENB 1 3 {xenb.Y drv:228.5}
 route x1 1 4 {drv:44.0 xx1.Y}
 route a2 1 4 {xa2.Y xx2.A xx4.A xk2.A}
@@ -773,7 +775,7 @@ route F2 1 7 "drv:[col xp2 1] xp2low.A"
 route x2 1 8 {drv:106.0 xx2.Y}
 route g_n 1 9 {xgn.Y xa2n.A}
 route cnt_rb 1 10 {xcntrst.Yd xcntr.A}
-route run_d 1 10 {xrund.Yd ft:xft}
+route run_d 1 10 {xrund.Yd ft:xft xreg.A}
 route F4 1 10 "xp2low.B drv:[col xp4 1]"
 # every track is taken between x = 105 and 124, so K1 runs under the cells' VSS rail
 route K1 1 11 "drv:[expr {$pitch + 32.0}] xk1.Y"
@@ -799,7 +801,7 @@ route ck_i 2 3 {ff:xb0.C ff:xrun.CN xckp.Y xckd.A}
 route a1_n 2 3 {xa1n.Yu xa1.A xd1drv.A}
 route a2_d 2 3 {hi:d2 xx4.B}
 route ck_n 2 4 {ff:xb0.CN xckn.Y xckp.A xgate.A}
-route ready_n 2 4 {ff:xrdy.QN xrund.B}
+route ready_n 2 4 {ff:xrdy.QN xrund.B xreg.B}
 route p1_lb 2 4 {xp1buf.X lo:p1}
 route cnt_r 2 5 {ff:xb0.R ff:xb1.R ff:xb2.R ff:xb3.R xcntr.Y}
 route p1_low 2 5 {xp1low.Yu xp1buf.A}
@@ -809,7 +811,7 @@ route p2_ld 2 6 {hi:p2 xa1n.B}
 route ck_d 2 7 {xckd.Y ff:xrun.C}
 route a1_dr 2 7 {xd1drv.Y lo:d1}
 route run_n 2 8 {ff:xrun.QN xgate.B}
-route ready 2 9 {ff:xrdy.Q xcntrst.B xreg.A xa1n.C xa2n.C}
+route ready 2 9 {ff:xrdy.Q xcntrst.B xa1n.C xa2n.C}
 route a2_dr 2 9 {xd2drv.Y lo:d2}
 
 # ccg straight down to the charge-control gates' line

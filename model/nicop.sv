@@ -1,22 +1,28 @@
 // nicop: real-number model of the regulated charge-pump macro
 //
-// The pump is its Thevenin equivalent, Voc = Vin + N Vclk C/(C+Cp) - Vt behind Rout = N/(f C), so
-// at the corner's load Vout = Voc - N I/(f C). Every rise of phase 2 (F4) moves VOUT the step that
-// ROUT and the whole output capacitance take in one period of the clock that ROUT was taken at,
-// while the dividers, the load and (with EN low) the discharge switch drain VOUT all the time.
-// The ready counter, the RUN flop on the falling clock edge and the comparator with its hysteresis
-// and delay follow the transistor circuit, so the pump moves only in whole clock pulses.
+// The pump is Dickson's equation with Vin = Vclk = VDD: Vout = VDD (1 + N k) - Vt - N I/(f C),
+// that is Voc = VDD (1 + N k) - Vt behind Rout = N/(f C), with k = C/(C + Cp). Below the range
+// where that line holds the pump is current-limited, and it delivers at most IMAX. Every rise of
+// phase 2 (F4) moves VOUT the step that Rout and the whole output capacitance take in one period of
+// FCLK, or IMAX/FCLK of charge if that is less, while the dividers, the load and (with EN low) the
+// discharge switch drain VOUT all the time. The ready counter, the RUN flop on the falling clock
+// edge and the comparator with its hysteresis and delay follow the transistor circuit, so the pump
+// moves only in whole clock pulses.
 
 `timescale 1ns/1ps
 
-// The defaults of VOC, ROUT, COUT and RDIVIDER are the model bench's figures at tt (core extracted).
+// The defaults of K, VT, CSTAGE, IMAX, COUT and RDIVIDER are the model bench's figures at tt (core
+// extracted).
 module nicop #(
-  parameter real    VOC        = 5.612,    // open-circuit voltage of the pump at the corner, V
-  parameter real    ROUT       = 112.2e3,  // output resistance of the pump, Ohm
+  parameter integer STAGES     = 4,        // pump stages, N
+  parameter real    K          = 0.9284,   // C/(C + Cp) of a pump node
+  parameter real    VT         = 0.955,    // loss of the pump at the output, V
+  parameter real    CSTAGE     = 2.462e-12,// stage capacitance that gives Rout = N/(f C), F
+  parameter real    IMAX       = 39.19e-6, // pump current where it is current-limited, A
   parameter real    COUT       = 41.09e-12,// capacitance on VOUT inside the macro, F
   parameter real    CLOAD      = 20.0e-12, // capacitance of the load on VOUT, F
   parameter integer READY      = 16,       // ready count, CK cycles after EN
-  parameter real    FCLK       = 20.0e6,   // clock frequency at which ROUT holds, Hz
+  parameter real    FCLK       = 20.0e6,   // clock frequency at which CSTAGE and IMAX hold, Hz
   parameter real    RDIVIDER   = 637.7e3,  // both 3:1 dividers in parallel, Ohm
   parameter real    HYSTERESIS = 9.0e-3,   // release below VREF at the divider tap, V
   parameter real    DELAY      = 30.0,     // comparator delay, ns
@@ -34,9 +40,11 @@ module nicop #(
 );
 
   localparam real CTOTAL = COUT + CLOAD;
+  localparam real ROUT = STAGES / (FCLK * CSTAGE);
 
-  // share of (VOC - VOUT) that one pump cycle delivers
+  // share of (Voc - VOUT) that one pump cycle delivers, and the most it can deliver
   localparam real SHARE = 1.0 - $exp(-1.0 / (FCLK * ROUT * CTOTAL));
+  localparam real STEPMAX = IMAX / (FCLK * CTOTAL);
 
   wire on = EN && (VDD >= VDDMIN);
   wire ck = on && (TM ? TCLK : CLK);
@@ -54,7 +62,7 @@ module nicop #(
       ready <= (count + 1 >= READY);
     end
 
-  logic cmp = 1'b0;
+  wire cmp;
 
   always @(negedge ck or negedge on)
     if (!on) run <= 1'b0;
@@ -87,19 +95,24 @@ module nicop #(
 
   always #(TSTEP) advance();
 
+  // Voc follows the supply; the output diode passes no current back
+  real voc, step;
+
   always @(posedge phase2) begin
     advance();
-    VOUT = VOUT + (VOC - VOUT) * SHARE;
+    voc = VDD * (1.0 + STAGES * K) - VT;
+    step = (voc - VOUT) * SHARE;
+    if (step > STEPMAX) step = STEPMAX;
+    if (step > 0.0) VOUT = VOUT + step;
   end
 
-  // comparator on VOUT/3, tripping at VREF and releasing HYSTERESIS below it, low while disabled
+  // comparator on VOUT/3, tripping at VREF and releasing HYSTERESIS below it
+  // The delay is inertial, so EN falling within DELAY of a trip cancels it, and the output is
+  // gated by EN besides: the transistors clear the comparator with its bias, and a decision
+  // carried across EN low would give REG at the ready count with VOUT still low.
   wire decision = on && (VOUT / 3.0 >= (cmp ? VREF - HYSTERESIS : VREF));
-
-  always @(decision)
-    if (!on) cmp = 1'b0;
-    else     cmp <= #(DELAY) decision;
-
-  always @(negedge on) cmp = 1'b0;
+  wire #(DELAY) delayed = decision;
+  assign cmp = on && delayed;
 
   assign REG = ready && cmp;
   assign ATEST = TM ? VOUT / 3.0 : 0.0;

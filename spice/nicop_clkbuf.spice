@@ -26,8 +26,10 @@ xb2 b2_n b1_n b1 cnt_r cnt_rb b2 b2_n VDD VSS nicop_dffr
 xb3 b3_n b2_n b2 cnt_r cnt_rb b3 b3_n VDD VSS nicop_dffr
 xrdy VDD b3_n b3 en_n en_int ready ready_n VDD VSS nicop_dffr
 
-* regulation flag
-xreg REG ready CMP VDD VSS sg13g2_and2_2
+* regulation flag, CMP and ready as a NOR of run_d and ready_n
+* The comparator's slow output edge then reaches only xrund, and this gate switches on a logic
+* edge, so it draws no crowbar current on top of a plate's rising edge (clock-edge spikes note)
+xreg REG run_d ready_n VDD VSS sg13g2_nor2_1
 
 * RUN gate
 * CMP is retimed on the falling CK edge, so it has half a period to settle before the rising
@@ -71,9 +73,10 @@ xd2c a2_d VSS cap_cmim w=7u l=7u
 * final inverter inputs, low drives the plate high
 xx1 x1 a1 VDD VSS sg13g2_inv_1
 * G1L, the low rail of pump switch 1's gate inverter: a copy of x1, so low while F1 is high
-* and back at VDD before F1 starts to fall. inv_2: it sinks switch 1's gate charge, about 0.1 pC
-* an edge, without slowing x1 (design note on switch 1's drive)
-xg1l G1L a1 VDD VSS sg13g2_inv_2
+* and back at VDD before F1 starts to fall. inv_1: it sinks switch 1's gate charge, about 0.1 pC
+* an edge, well within the plate's rise, and it switches on the same CK fall as x1, x3, K1 and K3,
+* so its own spike adds to theirs (clock-edge spikes note)
+xg1l G1L a1 VDD VSS sg13g2_inv_1
 xx3 x3 a1 a1_d VDD VSS sg13g2_nand2_1
 xx2 x2 a2 VDD VSS sg13g2_inv_1
 xx4 x4 a2 a2_d VDD VSS sg13g2_nand2_1
@@ -90,8 +93,8 @@ xk3 K3 a1 a1_d VDD VSS sg13g2_nand2_1
 * Plate drivers
 * Each plate PMOS draws from VDD through its own charge-control PMOS, gate low while EN = 1. We
 * make the charge-control PMOS the larger part of the on-resistance, about 0.85 of it at every
-* corner, and the plate PMOS wide behind it, so the pair keeps the edge of the earlier 12 um over
-* 6 um pair (design note on the charge control). Only while a plate is still below about half of VDD
+* corner, and the plate PMOS wide behind it, so the pair sets a 6 to 9 ns edge at tt (design note
+* on the charge control). Only while a plate is still below about half of VDD
 * does the plate PMOS take more of the drop: its source must sit a threshold above its gate.
 
 * plate F1, also slowed falling, so node 1 refills from VDD through switch 0 slowly
@@ -116,9 +119,8 @@ xn3 F3 x3 VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 
 * plate F4, slowed the most: stage 4 drives C into VOUT's 60 pF (C_eff about C), and its transfer
 * current sets node 4's peak, VOUT plus the output diode's Vsg
-* charge control 5/0.3 um and a 16 um PMOS, two thirds of the others: a 9.3 ns rise at tt, as
-* with the earlier 8 um over 4 um pair; node 4 peaks at 3.13 V at tt and 3.20 V at ff_cold (reg
-* runs, schematic)
+* charge control 5/0.3 um and a 16 um PMOS, two thirds of the others: a 9.3 ns rise at tt, which
+* keeps node 4's peak under the 3.3 V node limit (reg's vnode_max)
 xcc4 s4 ccg VDD VDD sg13_lv_pmos w=5u l=0.3u ng=2
 xp4 F4 x4 s4 VDD sg13_lv_pmos w=16u l=0.13u ng=4
 xn4 F4 x4 VSS VSS sg13_lv_nmos w=1.5u l=0.13u

@@ -6,10 +6,9 @@
 xenable enb EN VDD VSS sg13g2_inv_1
 
 * reference current, about 1.2 uA at tt
-* ten rppd units of 125 um (about 0.64 MOhm in all at tt) rather than one long strip, for a compact layout;
-* pc, two units down, biases the cascodes. Three units down left the input pair 0.06 V of Vds at
-* ff, 1.08 V and 105 C (triode); two give it 0.10 V there and still leave the PMOS sources 0.16 V
-* at ss_cold
+* ten rppd units of 125 um (about 0.64 MOhm in all at tt), for a compact layout
+* pc, two units down, biases the cascodes: it leaves the input pair 0.10 V of Vds at ff, 1.08 V
+* and 105 C, and the PMOS sources 0.16 V at ss_cold (comparator bias note)
 xMref pb pb VDD VDD sg13_lv_pmos w=2.4u l=4u
 xRref1 pb ref1 VSS rppd w=0.5u l=125u
 xRref2 ref1 pc VSS rppd w=0.5u l=125u

@@ -12,27 +12,24 @@ xc4 n4 F4 cap_cmim w=36.5u l=36.5u
 
 * stage 0, VDD to n1, well on n1
 * switch 0 is driven from F2: its own input, VDD, is static
-* switch 16 um: 32 um was tried and gave no more output current (the plates set it)
+* switch 16 um: the plates, not the switch, set the output current (weak-pump note)
 xsw0 n1 g0 VDD n1 sg13_hv_pmos w=16u l=0.4u ng=2
 * start-up diode, small: it only carries the first cycles (R4)
 xsd0 n1 n1 VDD n1 sg13_hv_pmos w=2u l=0.4u
 * gate-inverter PMOS 4 um (all four stages): it must lift the switch gate to the node after it
 * within the non-overlap gap, with only the node-to-node difference (about 0.8 V at ss) as its
-* drive; at 1 um the gates stayed low through the gap and the switches ran backwards when the
-* next plate rose. Core held at 2.75 V, ss_hot: 0.55 uA out at 1 um, 7.05 uA at 4 um, 9.5 uA at
-* 8 um; tt 17.0, 20.2 and 21.0 uA (design note on switch 1's drive)
+* drive (note on switch 1's drive)
 xip0 g0 F2 n1 n1 sg13_hv_pmos w=4u l=0.4u
-* inverter NMOS 4 um: 12 um was tried and gave no more output current
+* inverter NMOS 4 um: wider gives no more output current (weak-pump note)
 xin0 g0 F2 VSS VSS sg13_hv_nmos w=4u l=0.45u
 
 * stage 1, n1 to n2, well on n2
 xsw1 n2 g1 n1 n2 sg13_hv_pmos w=16u l=0.4u ng=2
 xsd1 n2 n2 n1 n2 sg13_hv_pmos w=2u l=0.4u
 xip1 g1 n1 n2 n2 sg13_hv_pmos w=4u l=0.4u
-* its NMOS source on G1L (0 V while F1 is high), not on VDD: with VDD there, node 1 at about
-* 2 V left it 0.8 V of Vgs against a 0.8 V threshold (1.2 V of source-body bias), and switch 1
-* got 1 V of Vsg; now it gets all of node 1. Held at 2.75 V at tt, the core delivered 17.0 uA
-* against 7.5 uA before (design note on switch 1's drive)
+* its NMOS source on G1L (0 V while F1 is high): from VDD, node 1 at about 2 V would leave it
+* 0.8 V of Vgs against a 0.8 V threshold under body bias, so switch 1 gets all of node 1 as Vsg
+* (note on switch 1's drive)
 xin1 g1 n1 G1L VSS sg13_hv_nmos w=4u l=0.45u
 
 * stage 2, n2 to n3, well on n3
@@ -48,8 +45,8 @@ xip3 g3 n3 n4 n4 sg13_hv_pmos w=4u l=0.4u
 xin3 g3 n3 n2 VSS sg13_hv_nmos w=4u l=0.45u
 
 * turn-off kick capacitors, top plate on the switch gate
-* 5 um (about 40 fF, near the gate node's own): 7 um and 14 um lifted the gate more but moved
-* more charge back down the chain each cycle and gave less output
+* 5 um (about 40 fF, near the gate node's own): a larger kick moves more charge back down the
+* chain each cycle and gives less output (turn-off kick note)
 xkc1 g1 K1 cap_cmim w=5u l=5u
 xkc2 g2 K2 cap_cmim w=5u l=5u
 xkc3 g3 K3 cap_cmim w=5u l=5u
@@ -70,6 +67,6 @@ xcr7 VOUT VSS cap_cmim w=57.7u l=57.7u
 xcr8 VOUT VSS cap_cmim w=57.7u l=57.7u
 
 * discharge while disabled
-* 4/0.45 um: VOUT from 2.5 V to 0.1 V in 1.8 us at ss_hot (2 us planned); 1/1 um took over 4 us
+* 4/0.45 um: VOUT from 2.5 V to 0.1 V in 1.8 us at ss_hot, inside the 2 us planned
 xdis VOUT ENB VSS VSS sg13_hv_nmos w=4u l=0.45u
 .ends nicop_pump

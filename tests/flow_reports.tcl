@@ -1,5 +1,6 @@
 # Tests of the report reading in flow/nicop_seq.tcl on the cases in tests/cases/flow
-# Each case folder holds the flow's two reports (or not) and expect: the figures, or "exit 1".
+# Each case folder holds the flow's two reports and the routed netlist's two logs (or not), and
+# expect: the figures, or "exit 1".
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set script [file join $root flow nicop_seq.tcl]

@@ -1,4 +1,4 @@
-* NICOP model bench: pump core clocked with VOUT held at {vhold}
+* NICOP model bench: pump core clocked with VOUT held at {vlow}, {vmid} and {vhigh} in turn
 
 * supplies and drivers rise from 0 in 20 ns, as in the core bench
 vvdd vdd 0 pwl(0 0 20n {vdd})
@@ -10,7 +10,6 @@ rclk clks clkr 1k
 xbclk CK clkr vdrv 0 sg13g2_buf_2
 
 * enable at 22 ns, comparator output held low, so the pump runs from the 16th edge (0.81 us)
-* and its nodes settle within ten periods
 ven ens 0 pwl(0 0 21n 0 22n {vdd})
 ren ens enr 1k
 xben EN enr vdrv 0 sg13g2_buf_1
@@ -27,23 +26,26 @@ xwtap TAP 0 cparasitic c=10f
 xwtapt TAPT 0 cparasitic c=30f
 xwvout VOUT 0 cparasitic c=150f
 
-* VOUT held; the pump's own current is what the source takes plus what the dividers draw
-vhold VOUT 0 {vhold}
+* VOUT held at three levels of 0.8 us each, stepped in 10 ns on a period boundary. One run with
+* steps costs less than one run a level, since the 0.81 us ready count is simulated once. A
+* fourth level at 3 VDD, near the unregulated output, stopped on 'timestep too small' at switch
+* 0's well PNP at ss_cold (design note on the model).
+vhold VOUT 0 pwl(0 {vlow} 1.61u {vlow} 1.62u {vmid} 2.41u {vmid} 2.42u {vhigh})
 
 * pump nodes with every plate low, on a line from VDD to VOUT less one plate swing, never below
 * VDD less a threshold, where the start-up diodes hold them
-.ic v(n1)={max(vdd+0.25*(vhold-2*vdd), vdd-0.5)} v(n2)={max(vdd+0.5*(vhold-2*vdd), vdd-0.5)}
-.ic v(n3)={max(vdd+0.75*(vhold-2*vdd), vdd-0.5)} v(n4)={max(vhold-vdd, vdd-0.5)}
+.ic v(n1)={max(vdd+0.25*(vlow-2*vdd), vdd-0.5)} v(n2)={max(vdd+0.5*(vlow-2*vdd), vdd-0.5)}
+.ic v(n3)={max(vdd+0.75*(vlow-2*vdd), vdd-0.5)} v(n4)={max(vlow-vdd, vdd-0.5)}
 * switch gates each at the node after it, as the plates-low state leaves them (turn-off kicks)
-.ic v(xcore.xpump.g1)={max(vdd+0.5*(vhold-2*vdd), vdd-0.5)} v(xcore.xpump.g2)={max(vdd+0.75*(vhold-2*vdd), vdd-0.5)}
-.ic v(xcore.xpump.g3)={max(vhold-vdd, vdd-0.5)}
+.ic v(xcore.xpump.g1)={max(vdd+0.5*(vlow-2*vdd), vdd-0.5)} v(xcore.xpump.g2)={max(vdd+0.75*(vlow-2*vdd), vdd-0.5)}
+.ic v(xcore.xpump.g3)={max(vlow-vdd, vdd-0.5)}
 
 .save i(vhold) i(vdiv)
 * 100 aF on every node, as in the core bench. A truncation tolerance of 20 in place of 7 takes a
 * quarter less CPU time and moved the pump current by 0.35 % at tt. None of twenty-four shifted
 * ff_cold runs at either hold voltage stopped with it.
 .option cshunt=1e-16 trtol=20
-.tran 1n 1.82u 0 2n
+.tran 1n 3.21u 0 2n
 
 .control
 set num_threads=1
@@ -51,8 +53,13 @@ run
 let ipump = i(vhold) + i(vdiv)
 let idiv = i(vdiv)
 
-* ten whole periods from 1.31 us, ten after the pump starts, in two halves for the settling check
-meas tran ipump_a avg ipump from=1.31u to=1.56u
-meas tran ipump_b avg ipump from=1.56u to=1.81u
-meas tran idiv_avg avg idiv from=1.31u to=1.81u
+* Each level's last eight periods, in two halves for the settling check. At ss_cold the current
+* is within 0.3 % of its final value eight periods after a step.
+meas tran ilow_a avg ipump from=1.21u to=1.41u
+meas tran ilow_b avg ipump from=1.41u to=1.61u
+meas tran imid_a avg ipump from=2.01u to=2.21u
+meas tran imid_b avg ipump from=2.21u to=2.41u
+meas tran ihigh_a avg ipump from=2.81u to=3.01u
+meas tran ihigh_b avg ipump from=3.01u to=3.21u
+meas tran idiv_mid avg idiv from=2.01u to=2.41u
 .endc

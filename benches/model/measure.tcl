@@ -45,36 +45,102 @@ proc spice_figures {text names} {
     return $result
 }
 
-# the start-up time of the model from the Icarus log; a message of its own is an error
-proc icarus_start {text} {
+# a figure of an Icarus log; a message of its own is an error
+proc icarus_figure {text name} {
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*(error|fatal)\b|syntax error|Unable to} $line]} {
             error "icarus: [string trim $line]"
         }
     }
-    set start [figure $text t_start_us]
+    return [figure $text $name]
+}
+
+# the start-up time of the model from the Icarus log
+proc icarus_start {text} {
+    set start [icarus_figure $text t_start_us]
     if {$start <= 0.0} {
         error "icarus: start-up time $start us is not positive"
     }
     return $start
 }
 
-# Voc and Rout of the line through two (voltage, current) points of the pump. Where the current does
-# not fall as the voltage rises (ff_hot), the pump is current-limited over the range: the slope is
-# then floored at 1 / rmax, a current source of the points' mean current.
-proc thevenin {vfirst ifirst vsecond isecond {rmax 10.0e6}} {
+# Voc and Rout of the line through two (voltage, current) points of the pump. A current that does not
+# fall as the voltage rises has no Thevenin equivalent: it comes from swapped or wrong readings, or
+# from a pump that is current-limited over the range, and either way the line would be a guess.
+proc thevenin {vfirst ifirst vsecond isecond} {
     if {abs($vsecond - $vfirst) < 0.1} {
         error "the hold voltages $vfirst V and $vsecond V are too close for a fit"
     }
-    set conductance [expr {max(($ifirst - $isecond) / ($vsecond - $vfirst), 1.0 / $rmax)}]
-    set vmiddle [expr {($vfirst + $vsecond) / 2.0}]
-    set imiddle [expr {($ifirst + $isecond) / 2.0}]
-    if {$imiddle <= 0.0} {
-        error "the pump delivers no current between $vfirst V and $vsecond V ($ifirst A, $isecond A)"
+    if {$vsecond < $vfirst} {
+        lassign [list $vfirst $ifirst $vsecond $isecond] vsecond isecond vfirst ifirst
     }
-    set rout [expr {1.0 / $conductance}]
-    set voc [expr {$vmiddle + $imiddle * $rout}]
+    if {$isecond <= 0.0} {
+        error "the pump delivers no current at $vsecond V ([format %.4g $isecond] A)"
+    }
+    if {$isecond >= $ifirst} {
+        error "the pump current does not fall with VOUT: [format %.4g $ifirst] A at $vfirst V,\
+            [format %.4g $isecond] A at $vsecond V"
+    }
+    set rout [expr {($vsecond - $vfirst) / ($ifirst - $isecond)}]
+    set voc [expr {$vsecond + $isecond * $rout}]
     return [list $voc $rout]
+}
+
+# The pump's current where it is current-limited, held at vlow below the range of the line. It must
+# exceed the current at vmid, the line's lower end, or the limit would also cut the line.
+proc current_limit {vlow ilow vmid imid} {
+    if {$vlow >= $vmid} {
+        error "the current-limited hold ($vlow V) must lie below the line's ($vmid V)"
+    }
+    if {$ilow <= $imid} {
+        error "the pump current does not fall with VOUT: [format %.4g $ilow] A at $vlow V,\
+            [format %.4g $imid] A at $vmid V"
+    }
+    return $ilow
+}
+
+# k = C/(C + Cp) from the charge that one stage capacitor alone and the pump's nodes take for one
+# ramp (the nodes' charge is the sum over all of them)
+proc stage_ratio {qstage qnodes stages} {
+    if {$qstage <= 0.0 || $qnodes <= 0.0} {
+        error "the ramp gives no capacitance (stage [format %.4g $qstage] C, nodes [format %.4g $qnodes] C)"
+    }
+    set k [expr {$stages * $qstage / $qnodes}]
+    if {$k > 1.0} {
+        error "a pump node takes less charge than its capacitor alone (k = [format %.4f $k])"
+    }
+    return $k
+}
+
+# The Dickson figures behind a Thevenin line at supply vdd, with Vin = Vclk = vdd:
+# Voc = vdd (1 + N k) - Vt and Rout = N/(f C). Returns Vt and C. A Voc above vdd (1 + N), which
+# no N-stage pump reaches, or above vdd (1 + N k), which would need a negative Vt, is an error.
+proc dickson {voc rout vdd stages k fclk} {
+    if {$k <= 0.0 || $k > 1.0} {
+        error "k = C/(C + Cp) must lie in (0, 1], not $k"
+    }
+    set ceiling [expr {$vdd * (1.0 + $stages)}]
+    if {$voc > $ceiling} {
+        error "Voc [format %.3f $voc] V lies above Vin + N Vclk = [format %.3f $ceiling] V (k > 1):\
+            the hold currents are wrong"
+    }
+    set vt [expr {$vdd * (1.0 + $stages * $k) - $voc}]
+    if {$vt < 0.0} {
+        error "Voc [format %.3f $voc] V lies above Vin + N k Vclk = [format %.3f [expr {$voc + $vt}]] V\
+            (Vt [format %.3f $vt] V): the hold currents or k are wrong"
+    }
+    if {$rout <= 0.0} {
+        error "Rout must be positive, not $rout"
+    }
+    return [list $vt [expr {$stages / ($fclk * $rout)}]]
+}
+
+# Output where a Thevenin line meets a load of iload and a resistor rload
+proc loaded_output {voc rout iload rload} {
+    if {$rload <= 0.0} {
+        error "the load resistor must be positive, not $rload"
+    }
+    return [expr {($voc - $rout * $iload) / (1.0 + $rout / $rload)}]
 }
 
 # Capacitance from a ramp between two held voltages: the charge taken over [ramp start, window end]

@@ -1,4 +1,4 @@
-# NICOP model bench: Voc, Rout and C of the pump from core runs, start-up of the model against the macro's
+# NICOP model bench: the pump's Dickson figures from core runs, start-up of the model against the macro's
 # Runs under signoff as a command bench, from the project's root, writing in $SIGNOFF_DIR.
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
@@ -18,9 +18,14 @@ set work $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 set vref $env(SIGNOFF_VREF)
 
-# hold voltages: the middle and the top of the start-up range
+# Hold voltages: the middle of the start-up range, where the pump is current-limited, then the
+# bottom of the regulation window and 2.75 V, where the Thevenin line holds
 set vlow 1.2
-set vhigh 2.4
+set vmid 2.4
+set vhigh 2.75
+set stages 4
+set fclk 20.0e6
+set iload 5.0e-6
 # the pump's mean current may differ by this share between the two halves of its window
 set settling 0.02
 
@@ -71,9 +76,8 @@ proc top_level {} {
 
 set runs [dict create \
     startup [deck startup startup.sp {} [top_level]] \
-    hold_low [deck hold_low hold.sp [dict create vhold $vlow]] \
-    hold_high [deck hold_high hold.sp [dict create vhold $vhigh]] \
-    charge [deck charge charge.sp [dict create vlow $vlow vhigh $vhigh]]]
+    hold [deck hold hold.sp [dict create vlow $vlow vmid $vmid vhigh $vhigh]] \
+    charge [deck charge charge.sp [dict create vlow $vlow vhigh $vmid]]]
 
 # ngspice runs side by side, three at once, each with one thread
 set waiting [dict keys $runs]
@@ -130,57 +134,85 @@ proc log_text {name} {
 }
 
 if {[catch {
-    set low [spice_figures [log_text hold_low] {ipump_a ipump_b idiv_avg}]
-    set high [spice_figures [log_text hold_high] {ipump_a ipump_b idiv_avg}]
-    set charge [spice_figures [log_text charge] {ilow ihigh charge}]
+    set hold [spice_figures [log_text hold] {ilow_a ilow_b imid_a imid_b ihigh_a ihigh_b idiv_mid}]
+    set charge [spice_figures [log_text charge] {ilow ihigh charge qnodes qstage}]
     set startup [spice_figures [log_text startup] {t_start_us}]
 
     # pump alone: the dividers are the model's own resistor
-    set ilow [settled_current [dict get $low ipump_a] [dict get $low ipump_b] $settling]
-    set ihigh [settled_current [dict get $high ipump_a] [dict get $high ipump_b] $settling]
-    lassign [thevenin $vlow $ilow $vhigh $ihigh] voc rout
-    set rdivider [expr {$vhigh / [dict get $high idiv_avg]}]
+    foreach level {low mid high} {
+        set current($level) [settled_current [dict get $hold i${level}_a] [dict get $hold i${level}_b] $settling]
+    }
+    lassign [thevenin $vmid $current(mid) $vhigh $current(high)] voc rout
+    set imax [current_limit $vlow $current(low) $vmid $current(mid)]
+    set k [stage_ratio [dict get $charge qstage] [dict get $charge qnodes] $stages]
+    lassign [dickson $voc $rout $vdd $stages $k $fclk] vt cstage
+    set rdivider [expr {$vmid / [dict get $hold idiv_mid]}]
     set cout [ramp_capacitance [dict get $charge charge] [dict get $charge ilow] [dict get $charge ihigh] \
-        $vlow $vhigh 0.2e-6 0.8e-6]
+        $vlow $vmid 0.2e-6 0.8e-6]
     set t_tran [dict get $startup t_start_us]
+    # the held line's own unregulated output, 5 uA and the dividers drawn
+    set open_line [loaded_output $voc $rout $iload $rdivider]
 } message]} {
     fail $message
 }
 
-# the model in Icarus at these figures
-set binary [file join $work startup_tb.vvp]
-set parameters [list VOC=$voc ROUT=$rout COUT=$cout RDIVIDER=$rdivider VDDCORNER=$vdd VREFCORNER=$vref]
-set command [list iverilog -g2012 -o $binary]
-foreach parameter $parameters {
-    lappend command -Pstartup_tb.$parameter
+# the model in Icarus at these figures: start-up as the macro's, then its unregulated output
+set figures [list K=$k VT=$vt CSTAGE=$cstage IMAX=$imax COUT=$cout RDIVIDER=$rdivider VDDCORNER=$vdd]
+proc icarus {name figures} {
+    global root work
+    set binary [file join $work $name.vvp]
+    set command [list iverilog -g2012 -o $binary]
+    foreach figure $figures {
+        lappend command -P$name.$figure
+    }
+    lappend command [file join $root model nicop.sv] [file join $root benches model $name.sv]
+    if {[catch {exec {*}$command 2>@1} message]} {
+        fail "iverilog: $message"
+    }
+    if {[catch {exec vvp -n $binary 2>@1} text]} {
+        fail "vvp: $text"
+    }
+    set channel [open [file join $work $name.log] w]
+    puts $channel $text
+    close $channel
+    return $text
 }
-lappend command [file join $root model nicop.sv] [file join $root benches model startup_tb.sv]
-if {[catch {exec {*}$command 2>@1} message]} {
-    fail "iverilog: $message"
-}
-if {[catch {exec vvp -n $binary 2>@1} text]} {
-    fail "vvp: $text"
-}
-set channel [open [file join $work icarus.log] w]
-puts $channel $text
-close $channel
+set started [icarus startup_tb [concat $figures VREFCORNER=$vref]]
+set opened [icarus open_tb $figures]
 if {[catch {
-    set t_model [icarus_start $text]
+    set t_model [icarus_start $started]
     set error_pct [start_error_pct $t_model $t_tran]
+    set open_model [icarus_figure $opened vout_open]
 } message]} {
     fail $message
 }
+
+# the model's pump current held at vhigh, as its cycles deliver it at FCLK with the bench's load
+set ctotal [expr {$cout + 20.0e-12}]
+set voc_model [expr {$vdd * (1.0 + $stages * $k) - $vt}]
+set share [expr {1.0 - exp(-$cstage / ($stages * $ctotal))}]
+set ihigh_model [expr {min($fclk * $ctotal * ($voc_model - $vhigh) * $share, $imax)}]
 
 puts [format "voc_v = %.4f" $voc]
 puts [format "rout_kohm = %.2f" [expr {$rout * 1e-3}]]
+puts [format "k = %.4f" $k]
+puts [format "vt_v = %.4f" $vt]
+puts [format "cstage_pf = %.4f" [expr {$cstage * 1e12}]]
+puts [format "cdrawn_pf = %.4f" [expr {[dict get $charge qstage] * 1e12}]]
+puts [format "cnode_pf = %.4f" [expr {[dict get $charge qnodes] / $stages * 1e12}]]
+puts [format "imax_ua = %.3f" [expr {$imax * 1e6}]]
 puts [format "cout_pf = %.2f" [expr {$cout * 1e12}]]
 puts [format "rdivider_kohm = %.1f" [expr {$rdivider * 1e-3}]]
-puts [format "ipump_low_ua = %.3f" [expr {$ilow * 1e6}]]
-puts [format "ipump_high_ua = %.3f" [expr {$ihigh * 1e6}]]
+puts [format "ipump_low_ua = %.3f" [expr {$current(low) * 1e6}]]
+puts [format "ipump_mid_ua = %.3f" [expr {$current(mid) * 1e6}]]
+puts [format "ipump_high_ua = %.3f" [expr {$current(high) * 1e6}]]
+puts [format "ipump_high_model_ua = %.3f" [expr {$ihigh_model * 1e6}]]
+puts [format "vout_open_line_v = %.4f" $open_line]
+puts [format "vout_open_model_v = %.4f" $open_model]
 puts [format "t_start_model_us = %.4f" $t_model]
 puts [format "t_start_tran_us = %.4f" $t_tran]
 puts [format "startup_err_signed_pct = %.3f" $error_pct]
 puts [format "startup_err_pct = %.3f" [expr {abs($error_pct)}]]
-foreach name {hold_low hold_high charge startup} value [list $low $high $charge $startup] {
+foreach name {hold charge startup} value [list $hold $charge $startup] {
     puts [format "cpu_%s_s = %.1f" $name [dict get $value cpu_s]]
 }

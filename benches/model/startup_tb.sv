@@ -3,8 +3,10 @@
 
 module startup_tb;
 
-  parameter real    VOC        = 3.2;
-  parameter real    ROUT       = 150.0e3;
+  parameter real    K          = 0.9;
+  parameter real    VT         = 1.0;
+  parameter real    CSTAGE     = 2.0e-12;
+  parameter real    IMAX       = 40.0e-6;
   parameter real    COUT       = 57.0e-12;
   parameter real    RDIVIDER   = 640.0e3;
   parameter real    VDDCORNER  = 1.2;
@@ -16,7 +18,8 @@ module startup_tb;
   real vout, atest;
   logic en = 1'b0, clk = 1'b0, reg_flag;
 
-  nicop #(.VOC(VOC), .ROUT(ROUT), .COUT(COUT), .CLOAD(20.0e-12), .RDIVIDER(RDIVIDER)) dut (
+  nicop #(.K(K), .VT(VT), .CSTAGE(CSTAGE), .IMAX(IMAX), .COUT(COUT), .CLOAD(20.0e-12),
+          .RDIVIDER(RDIVIDER)) dut (
     .VDD(vdd), .EN(en), .CLK(clk), .TCLK(1'b0), .TM(1'b0), .VREF(vref), .ILOAD(iload),
     .VOUT(vout), .ATEST(atest), .REG(reg_flag)
   );

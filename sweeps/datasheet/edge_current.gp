@@ -7,7 +7,7 @@ set output ARG3
 set title ARG4 noenhanced
 set xlabel "time (ns)"
 set ylabel "core supply current (mA)"
-set xrange [3000:3100]
+set xrange [2800:2900]
 set grid
 set key top right
 plot ARG2 using (column(1) * 1e9):(-column("i(vvdd)") * 1e3) with lines linecolor "red" title "charge control shorted", \

@@ -23,8 +23,16 @@ foreach path [lsort [glob -directory $cases *.log]] {
     }
     if {[string match spice_* $name]} {
         set status [catch {spice_figures $text $names} result]
-    } else {
+    } elseif {$names eq ""} {
         set status [catch {dict create t_start_us [icarus_start $text]} result]
+    } else {
+        set status [catch {
+            set result [dict create]
+            foreach figure_name $names {
+                dict set result $figure_name [icarus_figure $text $figure_name]
+            }
+            set result
+        } result]
     }
     if {$expect eq "fail"} {
         check $name [expr {$status != 0}] "no error, gave $result"

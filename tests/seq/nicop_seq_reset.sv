@@ -62,9 +62,18 @@ module nicop_seq_reset;
     en = 1;
     cycles(450);
 
+    // reset asserted and released while EN and REG are high
+    REG = 1;
+    cycles(5);
+    rst_n = 0;
+    cycles(3);
+    rst_n = 1;
+    cycles(30);
+
     // off and idle for the rest of the span
     en = 0;
-    cycles(SPAN - 555);
+    REG = 0;
+    cycles(SPAN - 593);
 
     checking = 0;
     $display("checked pass and done at %0d clock edges", samples);

@@ -45,7 +45,7 @@ TCLK ─┼──┤ tmux: TG  ├────►│ clkbuf: ready counter,   �
 | nicop_div | spice/nicop_div.spice | 3:1 rhigh divider with speed-up MIM (two instances: regulation and test) |
 | nicop_cmp | spice/nicop_cmp.spice | continuous-time comparator, folded input stage, hysteresis below VREF, own bias, VREF pull-down |
 | nicop_seq | rtl/nicop_seq.sv, flow/ | self-test sequencer, clocked by the macro's selected clock (TCLK when TM = 1), so that a stuck-high comparator in test mode with TCLK slower than CLK fails; through the kit's stock OpenROAD flow by flow/nicop_seq.tcl |
-| nicop (model) | model/nicop.sv | timed real-number model of the macro for chip simulations, its pump a Thevenin source whose Voc and Rout the model bench takes from core runs at each corner |
+| nicop (model) | model/nicop.sv | timed real-number model of the macro for chip simulations, its pump on Dickson's equation with VDD in it, whose k, Vt, C and current limit the model bench takes from core runs at each corner |
 
 ## Results
 
@@ -133,12 +133,29 @@ The tests, as CI runs them (`.ci/run` calls this):
 Other targets: `make layout`, `make rules`, `make layout-png` (the picture above), `make seq` and
 `make flow` (the sequencer's bench and its flow), `make crossings BENCH=reg` (the crossings of the
 ranges, outside CI; sweeps/crossings.toml), and `make datasheet` (the charge-control comparison and
-the datasheet's plots, outside CI, about 2,300 CPU s; it installs Debian's gnuplot-nox if gnuplot is
-missing). `make sim` also leaves the start-up plot of its run in build/sim/.
+the datasheet's plots, outside CI). `make sim` also leaves the start-up plot of its run in
+build/sim/. Every target that simulates or measures builds the drawn core first, and none of them
+installs anything.
 
-The project needs `signoff`, the machine's sign-off command, with ngspice, Magic, Netgen, KLayout
-and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict. Only SIGNOFF PASS is
-signed off; SIGNOFF OPEN means that everything that failed is on the pending list. In the CI
+## Tools
+
+| tool | used for |
+|---|---|
+| `signoff` | the machine's sign-off command: every row, DRC, LVS, extraction, the faults and the lock |
+| ngspice | every transistor bench |
+| magic, netgen, klayout | the drawn core, its extraction and LVS, and the own rules script |
+| iverilog, vvp | the model bench, the sequencer's bench and its reset test |
+| yosys, openroad | the sequencer through the kit's stock flow |
+| tclsh, make, bash | the benches' scripts and the targets |
+| gnuplot | the plots of `make sim` and `make datasheet` (Debian's gnuplot-nox; not needed by CI) |
+
+The Makefile and `.ci/run` take the same defaults, which the environment can override:
+`PDK_ROOT=/opt/pdk` (with the IHP SG13G2 kit in ihp-sg13g2), `FLOW_HOME=/opt/orfs/flow` (the
+stock OpenROAD flow) and `PYTHON_EXE=/opt/eda/bin/python3` (a Python with KLayout's `klayout`
+module). `.ci/run` checks for each of these before `make test` and stops when one is missing.
+
+The last line of `signoff` is the verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means
+that everything that failed is on the pending list. In the CI
 run of a9b007f both configurations ended SIGNOFF PASS; the rows left in the pending list are the
 project's own, which signoff does not judge: the specification's aim for CI's time, and one
 crossing of the ranges that no row can set (the passives against the transistors).

@@ -50,6 +50,29 @@ to 0 uA 3 us after the first REG rise.*
 REG is a status output for the self-test sequencer and for the system. It is only meaningful
 after the ready count and while EN is high.
 
+## Stability and start-up
+
+The regulation loop is hysteretic. The comparator's output gates the pump clock, and nothing in
+the loop is a linear amplifier, so there is no phase margin to lose and no compensation. What the
+loop settles into is a limit cycle between the comparator's release point and the point where the
+last burst stops, and its amplitude is the ripple. The evidence for its stability is therefore the
+ripple and output rows (ripple, out_min and out_max at every corner, the 10 uA window with the droop
+after the load step, and out_min_mc and out_max_mc over ten mismatch samples from enable), all
+read from the same reg runs.
+
+The comparator is the only self-biased block. Its reference current is set by a resistor string
+(rppd) from a diode-connected PMOS, so it has one operating point and needs no start-up circuit.
+It must settle within the ready count, because RUN and REG are held low for those 16 cycles
+(0.8 us) and the first decision after that has to be a real one. The comparator bench reads the
+time from EN at VDD/2 until the tail current stays within 10 % of its final value (cmp.t_bias_us),
+and the row cmp_bias_start holds it under 0.8 us at every corner. The review of the built macro
+read 0.35 us at ff_cold to 0.59 us at ss_hot (schematic).
+
+The pump starts from its start-up diodes. Each stage has a diode-connected hv PMOS beside its
+charge-transfer switch, which carries the first cycles while the switch gates still have no
+drive, so VOUT rises from 0 V without any help from outside. The startup row times this from EN to
+2.40 V at every corner, with 20 pF and 5 uA, and regmc does the same for every mismatch sample.
+
 ## Test mode and self-test
 
 With TM high the macro runs from the tester's clock TCLK in place of CLK, and the tap of a second
@@ -58,19 +81,29 @@ is switched onto ATEST through a transmission gate. ATEST then reads VOUT/3 into
 1 GOhm and 20 pF. With TM low ATEST is high impedance. TM has a weak pull-down, so a floating TM
 means normal operation.
 
-The self-test sequencer (rtl/nicop_seq.sv) checks that the pump starts in the expected time. It is clocked by the macro's selected clock, so TCLK in test mode. It counts clock
-cycles from the rise of EN to the first rise of REG, and raises PASS only if that count lies
-inside a window of 20 to 400 cycles (1 to 20 us at 20 MHz). Taking EN low clears it. Clocking the
-sequencer from the selected clock matters in test mode: a comparator stuck high would raise REG at
-the end of the ready count, and a count taken on a faster CLK while the tester runs TCLK slowly
-could land inside the window and pass a dead pump.
+The self-test sequencer (rtl/nicop_seq.sv) checks that the pump starts in the expected time. It
+counts clock cycles from the rise of EN to the first rise of REG, and raises PASS only if that
+count lies inside a window of 20 to 400 cycles (1 to 20 us at 20 MHz). It synchronises EN and REG
+with two flip-flops each and raises DONE on REG, or once the count passes 400 without it, in which
+case PASS stays low. Taking EN low clears it.
 
-The sequencer synchronises EN and REG with two flip-flops each and raises DONE on REG, or once
-the count passes 400 without it, in which case PASS stays low. Its bench around the model
-(tests/seq/) runs a good pump, a dead pump, one that regulates too early and one too late, the
-stuck comparator in test mode with TCLK at a quarter of CLK, and a re-enable, and reads no
-failure; its reset test in Icarus finds no unknown output. Through the kit's stock OpenROAD flow
-at the slow and fast corners with a 5 % derate it routes with no violation (figures in the
+The sequencer must run on the clock that the pump sees, CLK with TM low and TCLK with TM high. The
+macro does not bring its selected clock out, so the integrator builds the same selection beside
+it, a 2:1 clock mux (clk = TM ? TCLK : CLK) driven by the TM that drives the macro. On CLK alone
+the sequencer passes a comparator stuck high in test mode. REG then rises after the 16 ready
+cycles of TCLK, which with a tester clock four times slower than CLK are 64 CLK cycles, inside the
+window. A plain mux may pass a runt pulse when TM changes while both clocks run, so TM must change
+only while EN is low. The sequencer is then held clear and the macro's ready counter is in reset,
+so a runt edge changes neither. A glitch-free clock switch is needed only where TM must change
+with EN high.
+
+Its bench runs, around the model, a good pump, a dead pump, one that regulates too early and one
+too late, the stuck comparator in test mode with TCLK at a quarter of CLK, a re-enable and an EN
+drop within the comparator's delay of a trip. On a driven REG it judges starts at 19, 20, 400 and
+401 cycles and one without REG, EN pulses shorter than a period and a reset released with EN high.
+It reads no failure, and its reset test finds no unknown output, on the RTL and on the routed
+netlist. Through the kit's stock OpenROAD flow at the slow and fast corners with a 5 % derate,
+which the flow reads back from the routed timing, it routes with no violation (figures in the
 results table).
 
 | sequencer port | direction | function |
@@ -82,30 +115,62 @@ results table).
 | pass | out | 1 when REG first rose 20 to 400 cycles after EN |
 | done | out | 1 once the start has been judged |
 
+### Restarts after an EN drop
+
+Taking EN low stops the pump, clears the comparator and the ready count, and discharges VOUT
+through the discharge switch, by about 5 mV a nanosecond near 2.5 V. After EN returns the pump
+waits out the 16 ready cycles (0.8 us at 20 MHz) while the dividers and the load drain VOUT
+further, so VOUT keeps falling until the pump resumes. A 30 ns drop while regulating at 0 uA
+lowers VOUT by 0.17 V at tt and 0.13 V at ss_cold on the macro's transistors, measured from the
+top of the last burst, and REG returns 25.6 and 28.8 cycles after EN (scratch deck of the reg
+bench's macro with EN dropped for 30 ns, core extracted, commit 4cf3306).
+
+| EN low | VOUT dip, 0 uA | VOUT dip, 5 uA | restart count, 0 uA | restart count, 5 uA |
+|---|---|---|---|---|
+| 5 ns | 0.08 V | 0.14 V | 19 (fails) | 24 |
+| 30 ns | 0.21 V | 0.27 V | 25 | 32 |
+| 100 ns | 0.55 V | 0.62 V | 41 | 50 |
+| 1 us | 2.25 V | 2.35 V | 98 | 116 |
+| 2 us | 2.48 V | 2.51 V | 105 | 122 |
+
+*Model view at tt, Icarus, tests/seq/nicop_en_drop.sv for commit CLKCOMMIT (EN falls at a trip in
+regulation, the 5 ns drop across a clock edge so that the sequencer sees it; the dip is VOUT at the
+drop less the lowest VOUT until the restart is judged, and the count is the sequencer's count of
+the restart). A start from 0 V counts 106 cycles at
+0 uA and 122 at 5 uA.*
+
+The sequencer sees a drop only if EN is low at a rising edge of its clock, so a restart is judged
+only after EN has been low for at least one period of the selected clock (50 ns at 20 MHz). A
+restart from a partly charged VOUT counts fewer cycles than a start from 0 V, and one within a few
+nanoseconds of a trip gives REG close to the ready count, which fails the self-test with a good
+pump. For the self-test to judge the pump's start-up, EN must be held low for at least 2 us
+before the start, so that VOUT has discharged (below 30 mV in the model at tt; on transistors the
+discharge switch takes VOUT from 2.5 V to 0.1 V in 1.8 us at ss_hot, schematic).
+
 ## Real-number model
 
 model/nicop.sv is the macro's view for chip simulations, with the macro's ports and VDD, VREF,
-VOUT and ATEST as reals. Its pump is a Thevenin source, Voc = Vin + N Vclk C/(C+Cp) - Vt behind
-Rout = N/(f C), that moves VOUT once a pump cycle, and the ready count, the RUN flop, the
-comparator with its hysteresis and delay, the discharge and test mode follow the circuit. The
-model bench takes Voc and Rout at each corner from two core runs with VOUT held at 1.2 V and 2.4 V,
-and C from a charge run, and compares the model's start-up with the macro's on transistors:
+VOUT and ATEST as reals. Its pump follows Dickson's equation with the input and the plates on the
+supply, Vout = VDD (1 + N k) - Vt - N I/(f C) with k = C/(C + Cp) and N = 4, so its open-circuit
+voltage follows VDD. Where VOUT is low it delivers at most the pump's current-limited current
+IMAX. The model moves VOUT once a pump cycle, and the ready count, the RUN flop, the comparator
+with its hysteresis and delay, the discharge and the test mode follow the circuit. The
+comparator's delay is inertial and gated by EN, so an EN drop cancels a pending trip, as the
+transistors clear the comparator with its bias.
 
-| corner | Voc | Rout | C | start-up, transistors | start-up, model | error |
-|---|---|---|---|---|---|---|
-| tt | 5.610 V | 112.6 kOhm | 41.09 pF | 5.849 us | 5.535 us | -5.4 % |
-| ss_cold | 4.716 V | 125.2 kOhm | 37.01 pF | 8.052 us | 7.635 us | -5.2 % |
-| ss_hot | 4.702 V | 118.0 kOhm | 37.04 pF | 7.851 us | 7.385 us | -5.9 % |
-| ff_cold | 6.710 V | 111.5 kOhm | 45.14 pF | 4.793 us | 4.585 us | -4.3 % |
-| ff_hot | 8.398 V | 150.4 kOhm | 45.17 pF | 4.894 us | 4.785 us | -2.2 % |
+The model bench takes k from the charge that the pump nodes and a lone stage capacitor take, Voc
+and Rout from the core held at 2.4 V and 2.75 V (and Vt and C from those), and IMAX from the core
+held at 1.2 V. A fit whose current does not fall with VOUT, or whose Voc lies above
+VDD (1 + N), stops the bench. It then compares the model's start-up with the macro's on
+transistors:
 
-*Model bench in the CI run of commit a9b007f (hold runs under a truncation factor of 20, the
-macro's start-up run under regmc's setting; solver note), core extracted, the other blocks
-schematic; Voc, Rout and C from the transistors, the start-up of the model from Icarus.*
+MODEL_TABLE
 
-Voc is the line through the start-up range, so it lies far above what the pump reaches open loop
-(3.37 V at 5 uA at tt): the model serves start-up and regulation, not the unregulated output.
-Its default parameters are the tt row.
+The line holds from about 1.8 V to 3.1 V. Above that the pump's current falls faster, so the
+model's unregulated output at 5 uA (3.81 V at tt) lies about 0.3 V above the pump's (3.54 V at tt,
+interpolated from core runs held at 3.5 V and 3.85 V, scratch runs for commit CLKCOMMIT), and the
+model serves start-up and regulation, not the unregulated output. Its default parameters are the
+tt row.
 
 ## Ports
 
@@ -127,77 +192,118 @@ Each plate's final inverter draws from VDD through a charge-control PMOS whose g
 EN is high. Its on-resistance, about 0.85 of the plate driver's at every corner, and the 2 pF
 stage capacitor set the plate's edge (6 to 9 ns at tt), so the charge for every edge is drawn from
 the supply over several nanoseconds instead of in one spike. To see what it buys, we ran the pump
-core with its charge control present and shorted, at the three loads of the reference paper.
+core with its charge control present and shorted, and compared the outputs it settles to at the
+loads of the reference paper, the energy of each kind of edge and the peak supply current.
 
-These runs, and the start-up and regulation plots above, were made by `make datasheet` on commit
-45c0eee, whose circuit is the present one with the switches' turn-off kick.
+**Conditions.** The pump core with its clock buffers at tt (1.2 V, 27 C), extracted and on the
+schematic, clocked at 20 MHz without a stop (CMP held low, EN high), `make datasheet`, run for commit
+DSCOMMIT. VOUT is held by a source at 3.78, 3.83
+and 3.88 V, and the deck reads the current that the pump delivers into it. The output that a load
+R settles to is where that current equals VOUT/R. Each held voltage runs twice, with the pump's nodes
+started 0.1 V below and 0.1 V above the core bench's line, so that the two runs bracket the settled
+current. The shorted version is sweeps/datasheet/charge_control_shorted.patch applied to a copy of
+the project: every plate PMOS takes its source straight from VDD in the schematic, and a Metal3
+strap joins each charge-control node to VDD in the drawn core, which is then extracted again.
 
-**Conditions.** The pump core with its clock buffers, extracted, at tt (1.2 V, 27 C), clocked at
-20 MHz without a stop (CMP held low, EN high). VOUT carries the core's own 40 pF reservoir, 20 pF
-outside and the load resistor alone, with no dividers. VOUT starts by `.ic` a little below
-where it settles (3.82 V behind 80 kOhm). Each run simulates 4.5 us and every figure is read
-over the 40 whole clock periods from 2.5 to 4.5 us. The shorted version is
-sweeps/datasheet/charge_control_shorted.patch applied to a copy of the project: every plate PMOS
-takes its source straight from VDD in the schematic, and a Metal3 strap joins each
-charge-control node to VDD in the drawn core, which is then extracted again.
+We hold VOUT because a free-running output does not settle within reach near the top of the pump.
+There the output diode works in weak inversion, and the delivered current falls e-fold for every
+30 to 60 mV of VOUT, so into no load the output creeps up by some 75 mV for every tenfold of time,
+and into 40 MOhm its time constant is about 20 us.
 
-The edge energy is the energy drawn from VDD over the window divided by its 80 clock edges. The
-slope is the mean VOUT over the second microsecond of the window less that over the first. With
-the output's time constant of about 4.4 us near these voltages, a slope of 3 mV/us leaves about
-13 mV to settle (design note on the datasheet's runs). With the kick the pump settles higher than
-the runs' start, so they still rise 5 to 8.5 mV/us at the end, which leaves 20 to 40 mV to settle.
+| charge control | view | 3.78 V | 3.83 V | 3.88 V |
+|---|---|---|---|---|
+| present | extracted | 1.349, 1.350 uA | 0.306, 0.242 uA | 0.126, 0.123 uA |
+| shorted | extracted | 1.586, 1.643 uA | 0.766, 0.692 uA | 0.198, 0.265 uA |
+| present | schematic | 0.440, 0.656 uA | 0.171, 0.189 uA | 0.031, 0.026 uA |
+| shorted | schematic | 1.726, 1.245 uA | 0.130, 0.507 uA | 0.008, 0.002 uA |
 
-| load | charge control | VOUT | slope | supply current | edge energy | peak supply current | node 4 peak |
-|---|---|---|---|---|---|---|---|
-| none | present | 3.821 V | +8.2 mV/us | 108.0 uA | 3.24 pJ | 0.927 mA | 4.26 V |
-| none | shorted | 3.822 V | +8.5 mV/us | 106.3 uA | 3.19 pJ | 2.252 mA | 4.27 V |
-| 40 MOhm | present | 3.814 V | +5.6 mV/us | 108.8 uA | 3.26 pJ | 0.927 mA | 4.26 V |
-| 40 MOhm | shorted | 3.811 V | +7.5 mV/us | 105.3 uA | 3.16 pJ | 2.254 mA | 4.27 V |
-| 10 MOhm | present | 3.799 V | +7.2 mV/us | 103.6 uA | 3.11 pJ | 0.927 mA | 4.25 V |
-| 10 MOhm | shorted | 3.794 V | +5.1 mV/us | 104.7 uA | 3.14 pJ | 2.249 mA | 4.27 V |
+*Delivered current with VOUT held, from the start below and the start above; make datasheet, tt.*
 
-*Extracted core at tt, `make datasheet` (signoff sim sweeps/datasheet.toml chargecontrol
---at rload=..., in the project and in its patched copy).*
+| charge control | view | into 40 MOhm | residual | into 10 MOhm | residual |
+|---|---|---|---|---|---|
+| present | extracted | 3.896 V (beyond 3.88 V) | 58 mV | 3.820 V | 23 mV |
+| shorted | extracted | 3.917 V (beyond 3.88 V) | 15 mV | 3.858 V | 15 mV |
+| present | schematic | 3.847 V | 15 mV | 3.797 V | 12 mV |
+| shorted | schematic | 3.845 V | open | 3.824 V | open |
 
-The charge control leaves the output and the energy alone and cuts the peak supply current by a
-factor of 2.4. At 20 MHz every plate settles within its half period whether or not the charge
-control is there, so the pump moves the same charge. Charging a capacitor through a resistor
-draws the same charge, and so the same energy, from the supply whatever the resistor is. Only
-the place where the energy is lost moves, into the charge-control PMOS in place of the plate
-PMOS. What the resistor does change is how fast the charge is drawn, and so the spike that the
-synthesizer sees. The two versions' edge energies differ by up to 3 %, in either direction, which is
-within what the runs' unfinished settling leaves open.
+*Settled output, from the currents above; the residual is half the shift of the crossing between the
+currents' low and high ends (half the starts' difference, or half a run's change between the halves
+of its window, whichever is larger), plus its change when taken between 3.78 and 3.88 V. "Open":
+the low end reaches no current. Into no load the output has no settled value (see above).*
 
-On the schematic the same pair at 10 MOhm gives:
+Only the present extracted core at 3.78 V settled within its run (its starts agree within 0.1 %);
+elsewhere the pump's nodes are still moving after 2.2 us, and the residuals are 12 to 58 mV. At
+every held voltage the shorted core delivers more current than the present one, and into 10 MOhm
+the extracted present core settles 38 mV lower (3.820 against 3.858 V), which is the sum of the two
+residuals. So the output is likely lower with the charge control, as the paper finds, but by how much
+is not yet measured to 10 mV.
 
-| load | charge control | VOUT | slope | supply current | edge energy | peak supply current | node 4 peak |
-|---|---|---|---|---|---|---|---|
-| 10 MOhm | present | 3.782 V | +5.1 mV/us | 89.4 uA | 2.68 pJ | 0.726 mA | 4.20 V |
-| 10 MOhm | shorted | 3.796 V | +10.3 mV/us | 87.0 uA | 2.61 pJ | 2.397 mA | 4.28 V |
+| charge control | view | F2, F4 falling | F1, F3 rising | F1, F3 falling | F2, F4 rising | clock only, rise | clock only, fall | peak |
+|---|---|---|---|---|---|---|---|---|
+| present | extracted | 0.715 pJ | 2.687 pJ | 0.774 pJ | 2.338 pJ | 0.190 pJ | 0.161 pJ | 0.838 mA |
+| shorted | extracted | 0.702 pJ | 2.577 pJ | 0.728 pJ | 2.318 pJ | 0.189 pJ | 0.159 pJ | 2.250 mA |
+| present | schematic | 0.404 pJ | 2.545 pJ | 0.435 pJ | 2.191 pJ | 0.023 pJ | 0.024 pJ | 0.662 mA |
+| shorted | schematic | 0.390 pJ | 2.414 pJ | 0.394 pJ | 2.003 pJ | 0.025 pJ | 0.026 pJ | 2.381 mA |
 
-*Schematic at tt, `make datasheet` (the same bench with `--schematic`, VOUT started from
-3.68 V behind 80 kOhm).*
+*Energy drawn from VDD over each edge's window, the mean of 34 periods and of both starts, VOUT held
+at 3.83 V; peak core supply current over the same periods. make datasheet, tt.*
 
-The schematic core now settles close to the extracted one (3.78 against 3.80 V at 10 MOhm; the
-gap was 0.13 V before the turn-off kick, and neither gap has been traced) and draws 14 % less
-energy an edge, and there the charge control cuts the peak by a factor of 3.3. Its runs still
-start from 3.68 V behind 80 kOhm.
+Each CK edge makes one phase fall and then the other rise. Its falling window runs from the CK edge
+at VDD/2 to the rising phase's pre-driver (x1 or x2) at VDD/2, which turns that phase's plate PMOS
+on, and so carries the clock logic's own spikes and, on F1's fall, node 1's refill through switch 0.
+The rising window runs from there to the next CK edge. Clock only is a CK edge with the pump
+stopped (RUN low) and every plate at rest. The four windows of a period add up to the mean supply
+current times VDD times 50 ns within 0.1 %.
+
+The rising edges draw about four fifths of the energy, and the charge control changes them by 1 to
+9 %, of the order of what the two versions' different delivered currents account for. Charging a
+capacitor through a resistor draws the same charge, and so the same energy, from the supply
+whatever the resistor is; only the place where the energy is lost moves, into the charge-control
+PMOS in place of the plate PMOS. What the resistor changes is how fast the charge is drawn: the peak
+falls by a factor of 2.7 on the extracted core and 3.6 on the schematic. A clock edge with the
+plates at rest costs 0.16 to 0.19 pJ extracted and eight times less on the schematic, whose core
+carries no wire loads of its own.
 
 ![Supply current at the clock edges](datasheet_edge_current.png)
 
-*Core supply current over two clock periods at tt into 10 MOhm, extracted, charge control present
-and shorted (the 10 MOhm pair of the table above).*
+*Core supply current over two clock periods at tt, VOUT held at 3.83 V, extracted, charge control
+present and shorted (the runs from below of the table above).*
 
-The plot also shows where each peak lies. With the charge control shorted, the highest peaks are
-the rising plate edges (2.25 mA in the table, from the simulator's own points). With it present,
-the rising plate edges stay near 0.5 mA, and the highest peaks, 0.93 mA in the table, are narrow
-spikes at the start of each clock edge, before any plate moves. The charge control does not reach
-them, and the shorted version shows them too. What draws them has not been split up in these
-runs; the plot is read by eye.
+With the charge control shorted, the highest peaks are the rising plate edges (2.25 mA). With it
+present the rising edges stay near 0.5 mA, and the highest peaks are the narrow spikes at the start
+of each clock edge, before any plate moves, which the charge control does not reach.
 
-Note that in these runs VOUT and node 4 are far above anything the regulated macro sees (node 4
-peaks at 3.16 V in the reg run at tt), because the comparison runs the pump open loop, as the
-paper does. Node 4 is then above the specification's 3.3 V node limit, so these are simulation
+### The clock-edge spikes
+
+In regulation the macro's peak supply current is set by those spikes, not by the plates. To split
+it, the reg bench's deck runs with every block's VDD behind its own 0 V source in a copy of the
+netlist (sweeps/datasheet/spikes.tcl), and the table gives each block's current at the instant of
+the highest supply current in reg's 5 uA window:
+
+| block | ff_cold, before (1.642 mA, F3 rising) | ff_cold, before, next edge (1.539 mA, CK falling) | tt, before (0.923 mA, CK falling) | ff_cold, after (1.406 mA, CK falling) |
+|---|---|---|---|---|
+| plates F1 and F3, through their charge control | 0.889 mA | -0.248 mA | -0.143 mA | -0.223 mA |
+| regulation flag | 0.570 mA | -0.001 mA | -0.001 mA | 0.000 mA |
+| kicks K1 and K3 | -0.004 mA | 0.552 mA | 0.330 mA | 0.584 mA |
+| pre-drivers | 0.004 mA | 0.543 mA | 0.323 mA | 0.573 mA |
+| G1L | 0.000 mA | 0.539 mA | 0.323 mA | 0.304 mA |
+| clock buffers | 0.023 mA | 0.158 mA | 0.086 mA | 0.156 mA |
+| ready counter's flops | 0.009 mA | 0.069 mA | 0.042 mA | 0.069 mA |
+| comparator | 0.077 mA | 0.016 mA | 0.012 mA | 0.016 mA |
+| the rest | 0.074 mA | -0.089 mA | -0.049 mA | -0.073 mA |
+
+*spikes bench of make datasheet (reg's deck to 0.3 us after its step to 0 uA, 5 uA window), core
+extracted, "before" on the circuit of 4cf3306, "after" with the clock-edge change.*
+
+At each CK fall that ends a phase-1 pulse, five cells on a1 rise at once: the pre-drivers x1 and x3,
+the kicks K1 and K3 and G1L, which was an inv_2. And when the comparator tripped during a rising
+plate edge, the regulation flag, an and2_2 on the comparator's slow output, added 0.57 mA of crowbar
+current. The flag is now a nor2_1 of run_d and ready_n (the same CMP AND ready, with only the RUN
+gate's NOR on the slow edge) and G1L an inv_1. reg's ipeak falls from 1.642 to 1.403 mA at ff_cold
+and from 0.923 to 0.839 mA at tt (design note on the clock-edge spikes).
+
+Note that VOUT is held at 3.78 to 3.88 V in these runs, far above anything the regulated macro
+sees, because the comparison runs the pump open loop, as the paper does, so these are simulation
 figures only.
 
 **The reference paper.** The paper "Diode Based Charge Pump Design using 0.35um Technology"
@@ -212,11 +318,12 @@ are:
 | 40 MOhm | 4.716 V | 4.611 V | 37.05 uW | 16.82 uW |
 
 The paper finds the output 2 to 15 % lower with the charge control, because each stage loses the
-PMOS's Vds, and a transition power 2.2 to 11.8 times lower. We see neither of the two: our charge
-control sits in the plate driver's supply, not in series with the pump capacitor, and our plates
-settle fully, so no stage loses voltage to it, and our edge energy does not change. The paper's
-transition power is read during the clock transition alone. Its nearest counterpart here is the
-peak supply current, and that is where we do see the gain (2.4 times lower).
+PMOS's Vds, and a transition power 2.2 to 11.8 times lower. Our held runs point the same way for
+the output, about 1 % lower into 10 MOhm on the extracted core, but that is not resolved beyond
+the residuals above. Our edge energy changes by only 1 to 9 %, because our charge control sits in
+the plate driver's supply, not in series with the pump capacitor. The paper's transition power is
+read during the clock transition alone. Its nearest counterpart here is the peak supply current,
+which the charge control lowers 2.7 times on the extracted core.
 
 ## Results
 

@@ -48,7 +48,7 @@ these runs in every CI run after the configuration's rows had ended, is aimed at
 own, atestdc: the macro idle with VOUT held at 2.5 V and TM high, ATEST into 1 GOhm, 5 us from
 initial conditions, with the project's row atest_dc to the atest row's limits. It reads the same
 static ratio that the fit extrapolates to: -0.030 % at tt against atest's -0.085 % (CI run of 8ea3022;
-atestdc's figures here from scratch runs of 2026-12-27), -0.018 to -0.042 % over the five corners, and -2.017 to -2.040 % with the slip patch
+atestdc's figures here from scratch runs on the decks of eb0f525), -0.018 to -0.042 % over the five corners, and -2.017 to -2.040 % with the slip patch
 in, about 10 CPU s a corner. The atest row still reads the ratio in operation, with the pump's
 ripple and the mux, at every corner and over the ten mismatch samples.
 

@@ -86,3 +86,27 @@ current to a quarter of what the plate PMOS alone would draw at tt, and a fifth 
 The README's table (CI run of commit da55bd4, before the wells beside the core) gives 0.80 mA,
 64 mV, 2.448 to 2.528 V and 7.01 us at tt, 1.25 mA of ipeak and 3.21 V of node peak at ff_cold.
 reg still reads ipeak over a single burst.
+
+## Shorted and present, held
+
+The datasheet's comparison now holds VOUT and reads the pump's delivered current and the energy of
+each kind of edge (note on the datasheet's runs). `make datasheet` on 4cf3306 plus the uncommitted
+changes of this work, tt, both starts averaged:
+
+| charge control | view | F2, F4 falling | F1, F3 rising | F1, F3 falling | F2, F4 rising | clock only, rise | clock only, fall | ipeak |
+|---|---|---|---|---|---|---|---|---|
+| present | extracted | 0.715 pJ | 2.687 pJ | 0.774 pJ | 2.338 pJ | 0.190 pJ | 0.161 pJ | 0.838 mA |
+| shorted | extracted | 0.702 pJ | 2.577 pJ | 0.728 pJ | 2.318 pJ | 0.189 pJ | 0.159 pJ | 2.250 mA |
+| present | schematic | 0.404 pJ | 2.545 pJ | 0.435 pJ | 2.191 pJ | 0.023 pJ | 0.024 pJ | 0.662 mA |
+| shorted | schematic | 0.390 pJ | 2.414 pJ | 0.394 pJ | 2.003 pJ | 0.025 pJ | 0.026 pJ | 2.381 mA |
+
+*VOUT held at 3.83 V; each falling window runs from the CK edge to the rising phase's pre-driver,
+so it carries the clock logic's spikes.*
+
+The rising edges draw about four fifths of the energy, and the charge control changes them by 1 to
+9 %. That is of the order of what the two versions' different delivered currents in these runs
+account for: (N + 1) times the difference at 3.83 V, 0.46 uA extracted, is 0.14 pJ a period against
+the 0.19 pJ between the two totals. It changes the
+peak by a factor of 2.7 extracted and 3.6 on the schematic. A clock edge with the plates at rest
+costs 0.16 to 0.19 pJ on the extracted core and eight times less on the schematic, whose core has no
+wire loads of its own.

@@ -17,7 +17,7 @@ Measured one at a time on the schematic at tt, before they were combined.
 | reg stops 5.5 us after the first REG rise (load step 3 us after it) instead of running 20 us | reg at tt | 20 us simulated | 13.7 us simulated (ends at 13.7 us, 639 CPU s before the compact logic) |
 | atest fits the settling over 1.5 to 7.5 us instead of averaging to 10 us | atest at tt | 10 us, 522 s mean | 7.5 us, 333 s |
 | the core bench in its own configuration, once a corner, not with the macro's rows | whole CI | 5 runs in nicop.toml | 5 runs in nicop_core.toml |
-| a looser solver (reltol 3e-4) | short trials, earlier session | | not taken: the core and atest benches stopped on 'timestep too small' |
+| a looser solver (reltol 3e-4) | short trials before the compact logic | | not taken: the core and atest benches stopped on 'timestep too small' |
 
 The switches' turn-off kick was measured before it was taken: the reg bench at tt (its run at
 5 uA and its run at 10 uA, extracted core, `signoff sim ... --samples 0` under /usr/bin/time, both
@@ -96,7 +96,7 @@ change. The core bench's 1 fF was measured side by side before it was taken (sol
 about 10 % a core run). The new cost in the run is the stage 2 capacitor fault, now judged: five
 more core runs.
 
-## The levers of the design review's D1 (2026-12-26 and 2026-12-27)
+## The levers of the design review's D1 (runs for commits 624bbba to a9b007f)
 
 Each measured on one run, side by side with the run it replaces, before it was taken. The CPU
 times are from scratch runs of the signoff decks (extracted core) with seven or more other

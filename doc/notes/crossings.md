@@ -13,10 +13,10 @@ supply and the passives.
 | ff_cold_passive_slow | ff | 1.32 V | -40 C | wcs | bcs |
 
 These runs are of the circuit with the switches' turn-off kick, as it stands after the CI-time
-work of 2026-12-26 and 2026-12-27: one `signoff sim sweeps/crossings.toml BENCH --corner X` each,
-on the decks that CI runs. reg, clkbuf and cmp ran on the decks of commit 7f83a2e (2026-12-26),
+work that landed in commit 624bbba: one `signoff sim sweeps/crossings.toml BENCH --corner X` each,
+on the decks that CI runs. reg, clkbuf and cmp ran on the decks of commit 7f83a2e,
 whose circuit and those three decks the later commits leave as they are; core and atestdc ran on
-their final decks (2026-12-27), and atest on its final deck but with a truncation factor of 20,
+their decks of 624bbba, and atest on its final deck but with a truncation factor of 20,
 which the bench dropped afterwards (solver note; at ff_cold_passive_slow a scratch run with
 ngspice's 7 read the same -0.245 %). The earlier version of this note, from before the kick,
 is in the history; its vopen and atest stops no longer occur.
@@ -49,12 +49,16 @@ intervals (atest-reading note).
 
 ## Clock buffer (clkbuf)
 
-| crossing | gap / stagger | narrowest pulse | block peak |
-|---|---|---|---|
-| ss_cold_hv | 5.68 / 3.95 ns | 14.3 ns | 1.27 mA |
-| ff_hot_lv | 5.30 / 3.07 ns | 14.0 ns | 1.01 mA |
-| ss_cold_passive_fast | 8.20 / 4.71 ns | 9.8 ns | 0.69 mA |
-| ff_cold_passive_slow | 4.82 / 3.51 ns | 15.7 ns | 1.82 mA |
+| crossing | gap / stagger | narrowest pulse | block peak | CPU s |
+|---|---|---|---|---|
+| ss_cold_hv | 5.67 / 3.95 ns | 14.3 ns | 1.13 mA (1.27 before) | 343 |
+| ff_hot_lv | 5.31 / 3.07 ns | 14.0 ns | 0.91 mA (1.01) | 394 |
+| ss_cold_passive_fast | 8.18 / 4.71 ns | 9.8 ns | 0.69 mA (0.69) | 300 |
+| ff_cold_passive_slow | 4.82 / 3.51 ns | 15.7 ns | 1.66 mA (1.82) | 342 |
+
+*Run again on the clock-edge change (regulation flag a nor2_1 of run_d and ready_n, G1L an
+inv_1; clock-edge spikes note), commit CLKCOMMIT, schematic clock buffer; the figures in
+brackets are the runs of 7f83a2e before it.*
 
 At ss_cold_passive_fast the larger MIM of the stage capacitor (cap wcs) slows F4, and F4's high
 pulse is only about 10 ns there, because the non-overlap gap (8.2 ns) and the stagger (4.7 ns)
@@ -76,7 +80,7 @@ ipeak at the same crossings is in the reg table.
 | ss_cold_passive_fast | -0.10 mV | 7.68 mV | 22.3 ns | 0.366 V | 0.44 us |
 | ff_cold_passive_slow | -0.87 mV | 7.15 mV | 18.6 ns | 0.446 V | 0.40 us |
 
-The bench carries 1 fF on every node since 2026-12-26 (solver note) and runs through at all five
+The bench carries 1 fF on every node since commit 086c4ae (solver note) and runs through at all five
 sign-off corners and all four crossings. At ff_hot_lv the input pair keeps 0.10 V of Vds at the
 0.833 V reference (0.05 V at 0.9 V common mode), low but above the 0.06 V that the bias tap move
 of the first crossings run mended; offset, hysteresis and delay are in family with the other
@@ -88,10 +92,14 @@ vopen is the lowest VOUT over the bench's last 0.5 us (4.9 to 5.4 us), from a st
 
 | crossing | vopen | slope | node 4 peak | source-to-well / gate-drain-to-well forward bias | CPU s |
 |---|---|---|---|---|---|
-| ss_cold_hv | 3.504 V | +134 mV/us | 4.256 V | 0.697 / 0.566 V | 672 |
-| ff_hot_lv | 2.995 V | +60 mV/us | 3.502 V | 0.482 / 0.402 V | 550 |
-| ss_cold_passive_fast | 2.995 V | +58 mV/us | 3.666 V | 0.647 / 0.484 V | 646 |
-| ff_cold_passive_slow | 3.526 V | +129 mV/us | 4.199 V | 0.621 / 0.533 V | 567 |
+| ss_cold_hv | 3.493 V (3.504 before) | +133 mV/us | 4.245 V | 0.696 / 0.581 V | 681 |
+| ff_hot_lv | 2.986 V (2.995) | +59 mV/us | 3.492 V | 0.481 / 0.415 V | 478 |
+| ss_cold_passive_fast | 2.988 V (2.995) | +58 mV/us | 3.660 V | 0.647 / 0.482 V | 691 |
+| ff_cold_passive_slow | 3.517 V (3.526) | +129 mV/us | 4.189 V | 0.621 / 0.522 V | 560 |
+
+*Run again on the clock-edge change, commit CLKCOMMIT, core extracted; the figures in brackets
+are the runs of 624bbba before it. The smaller G1L costs switch 1 a little drive, 7 to 11 mV of
+vopen.*
 
 The unregulated output meets the 2.75 V of vopen at every crossing. The node peaks of the
 always-clocked core are no row: in the macro the comparator stops the pump at 2.5 V, and reg's node
@@ -112,12 +120,14 @@ with VOUT held at 2.75 V, 5 uA and both dividers, and the pump's surplus current
 periods (scratch `signoff sim sweeps/crossings.toml corehold` runs of the final deck, truncation
 factor 20 with 1 fF; core extracted, dividers on their schematic).
 
-| crossing | surplus at 2.75 V | dividers' current |
-|---|---|---|
-| ss_cold_hv | 18.14 uA | 2.97 uA |
-| ff_hot_lv | 8.90 uA | 6.90 uA |
-| ss_cold_passive_fast | 8.54 uA | 4.94 uA |
-| ff_cold_passive_slow | 18.82 uA | 2.97 uA |
+| crossing | surplus at 2.75 V | dividers' current | CPU s |
+|---|---|---|---|
+| ss_cold_hv | 17.93 uA (18.14 before) | 2.97 uA | 114 |
+| ff_hot_lv | 8.64 uA (8.90) | 6.90 uA | 131 |
+| ss_cold_passive_fast | 8.34 uA (8.54) | 4.94 uA | 133 |
+| ff_cold_passive_slow | 18.59 uA (18.82) | 2.97 uA | 147 |
+
+*Run again on the clock-edge change, commit CLKCOMMIT, core extracted.*
 
 Every crossing runs through and meets the row (at least 0), as vopen above meets 2.75 V.
 

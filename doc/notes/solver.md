@@ -13,7 +13,7 @@ with nodes held far from where the supplies put them is hard to find, and the on
 Decks that start near regulation (core, atest, modes) ramp both supplies from 0 in 20 ns, so the
 operating point is the easy one with every gate off and the .ic nodes held; EN rises 1 ns after
 the supplies, so every flip-flop starts from reset. They also carry a 100 aF shunt on every node
-(`.option cshunt=1e-16`; the core bench 1 fF since 2026-12-26, see below). The ramp alone, with a 10 aF shunt, still stopped at 0.41 us; in 1.5 us
+(`.option cshunt=1e-16`; the core bench 1 fF since commit 086c4ae, see below). The ramp alone, with a 10 aF shunt, still stopped at 0.41 us; in 1.5 us
 trials of the core deck at tt the ramp with no shunt and the ramp with a 100 aF shunt both ran
 through that edge, while loose abstol and vntol (1e-10, 1e-5) stopped at the next clock edge.
 
@@ -26,7 +26,7 @@ project's setting in a 3 us reg trial at tt, but the same setting in the core an
 stopped on 'timestep too small' within the first microsecond at tt and ff_hot (at the pnpMPA of
 switch 2, and at a clock edge). Those benches keep the project's setting.
 
-## Session of 2026-12-25: the stops are chaotic, not tied to one setting
+## The stops are chaotic, not tied to one setting (runs for commit 830c549)
 
 **Seen.** The second clean-clone CI run (commit 42e0a96) stopped twice: mismatch sample 10 of reg
 at tt at 15.15 us (node clkr, the bench's clock input), and the core bench at ff_cold at 0.51 us
@@ -139,7 +139,7 @@ source stepping failed and the transient operating point then succeeded.
 
 **Cause.** The bench's own timer, not the macro: the nodes seen and elapsed are each a 1 nF
 capacitor fed by a behavioural current, with no DC path, and ngspice reports 'singular matrix:
-check node seen'. An op-only copy of the CI run's tt deck (scratch, 2026-12-26) with 1 GOhm from
+check node seen'. An op-only copy of the CI run's tt deck (scratch, on the decks of dccf9db) with 1 GOhm from
 each of the two nodes to ground converged at once, with no stepping.
 
 **Fix.** Each of the two nodes has 1 GOhm to ground (benches/reg_stimulus.inc, shared by reg and
@@ -155,6 +155,25 @@ source stepping failed, the transient operating point succeeded), with the kit's
 warning that its body voltage exceeded its vmax in the divider units during gmin stepping. The
 timer was one cause; what stops the direct solution at ss_cold is not traced yet, and the run's
 figures rest on the transient operating point, as every reg run's did before.
+
+**Traced with the clock-edge change.** With the regulation flag changed from an and2_2 on CMP to a
+nor2_1 of run_d and ready_n (clock-edge spikes note), reg's operating point at ss_cold and at the
+crossing ss_cold_hv failed outright: gmin and source stepping failed as before, and the transient
+fallback then stopped on 'timestep too small' (scratch `signoff sim` runs for commit CLKCOMMIT's
+circuit). On the old circuit the same crossing also failed both steppings and was saved only by
+the fallback. The cause is the reference: the deck held VREF at 0.833 V behind 5 kOhm while VDD and
+the drivers sat at 0 V, so the operating point was a comparator with its input gate biased and no
+supply, where the PSP models have no easy solution. An op-only copy of the failing ss_cold deck
+with VREF rising from 0 V with the supplies (20 ns) converged at once, with no stepping.
+
+**Fix.** Every deck that ramps its supplies from 0 V ramps VREF with them (reg_stimulus.inc for reg
+and regmc, atest, modes and the model's start-up run), so the operating point has every node at
+0 V. Op-only checks of every deck that CI runs on the macro or the core, stopped once each run
+had printed its operating point (reg at the five corners, regmc's ten samples, atest at the five
+corners and ten samples, atestdc, off, core and corehold at the five corners), found it without
+the transient fallback in every one. Most converged at once; atest at ss_cold and ff_cold and off
+at ff_hot needed dynamic gmin stepping, which completed. atestdc and off start from full supplies
+and keep VREF constant.
 
 ## The comparator bench at ff_cold
 
@@ -195,7 +214,7 @@ reltol 1e-3 with 1 fF on every node ran all 24 through, in 257 to 363 CPU s each
 **Stopped in CI's own draw.** The CI run of 7f83a2e failed in signoff/nicop.toml after 5,030 s;
 the part of its output on record is the core configuration's (SIGNOFF PASS), so the failing item
 is not known from it. regmc's ten samples at tt run again from the same decks (scratch,
-`signoff sim ... regmc --samples 10`, 2026-12-27) gave sample 4 (seed 4, clock unshifted)
+`signoff sim ... regmc --samples 10` on the decks of 624bbba) gave sample 4 (seed 4, clock unshifted)
 'timestep too small' at 1.19 us, reported at switch 0's well PNP, as the seed-34 copy above; the
 copy run by itself stopped at the same instant, so that is one stop in 34 runs of the setting, in
 the draw that CI makes. On sample 4's deck:
@@ -251,7 +270,7 @@ ff_cold, is 17 % under the 2.0 mA limit. A 50 ps step limit is not a reference f
 
 Each of these benches reads no edge current, so each may take a looser setting once 24 copies
 with the clock's first edge moved by 0 to 2.3 ns in 0.1 ns steps run through at its weakest corner
-(scratch runs of the signoff decks, extracted core, 2026-12-26 and 2026-12-27). A truncation
+(scratch runs of the signoff decks, extracted core, for commit 624bbba). A truncation
 factor of 20 in place of ngspice's 7 was tried first, since reg has run under it since its
 beginning.
 

@@ -28,4 +28,4 @@ next.
 **Resolved by the turn-off kick.** With the kick on switches 1 to 3 (design note on the turn-off
 kick) the extracted pump at ss_cold no longer collapses: vopen reads 3.020 V there, and the
 regulated macro keeps regulating, with three whole bursts in the 5 uA window and 2.456 V lowest
-(single runs on the extracted core, 2026-12-26; the README's CI run gives every corner).
+(single runs on the extracted core, decks of 08a8e22; the README's CI run gives every corner).

@@ -1,6 +1,6 @@
 # The pump's switches got too little gate drive
 
-**Seen (session 3).** reg deck at tt, schematic, run to 13 us with the pump nodes written out: VOUT
+**Seen.** reg deck at tt, schematic (the first circuit, before commit 1931a78), run to 13 us with the pump nodes written out: VOUT
 passed 2.39 V at 10 us but climbed only about 35 mV/us from there. The core bench (CMP held low)
 showed the opposite trend above it: from 2.5 V its VOUT climbed faster the higher it got. The pump
 got stronger as its nodes rose, the sign of charge-transfer switches that only get gate drive at

@@ -42,7 +42,7 @@ copies of the CI run's decks, extracted), so they were dropped there and in mode
 writes the label's name when its netlist is the extracted one, since its hold runs at ss_cold and
 ff_cold do need them. The CI run of 32b7028 ran both benches through.
 
-**Results, 2026-12-26 single runs on the kick's first commit with its layout.**
+**Results, single runs on the kick's first commit with its layout (52bc9bc).**
 
 | run | before | with the kick |
 |---|---|---|
