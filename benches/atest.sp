@@ -37,8 +37,7 @@ ren ens enr 1k
 xben EN enr vdrv 0 sg13g2_buf_1
 xbtm TM vdrv vdrv 0 sg13g2_buf_1
 
-* reference rising with the supplies, so the operating point has every node at 0 V (solver note)
-vvref vrefs 0 pwl(0 0 20n {vref})
+vvref vrefs 0 {vref}
 rvref vrefs VREF 5k
 
 xdut vdd 0 EN CLK TCLK TM VREF VOUT ATEST REG nicop

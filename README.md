@@ -49,61 +49,63 @@ TCLK ─┼──┤ tmux: TG  ├────►│ clkbuf: ready counter,   �
 
 ## Results
 
-Figures from the CI run of commit a9b007f (`.ci/run` on a clean clone with an empty HOME, eight
-cores), which gave SIGNOFF PASS for both configurations; every row but model_startup read as in
-the run of 8ea3022 before it. The pump core with its clock buffers is
+Figures from the CI run of commit b94d245 (`.ci/run` on a clean clone with an empty HOME, eight
+cores). signoff/nicop_core.toml gave SIGNOFF PASS; signoff/nicop.toml did not, because two of its
+fifteen atest runs stopped on 'timestep too small' (below), while every other row was met. The pump core with its clock buffers is
 extracted (capacitance only) in every transistor figure; the dividers, comparator and test mux
 are schematic with estimated wire loads, so signoff's own table calls the macro's rows
 schematic. Worst over the five corners unless stated.
 
 | row | limit | tt | worst | where | status |
 |---|---|---|---|---|---|
-| out_min | at least 2.40 V | 2.449 V | 2.437 V | ff_hot | met |
-| out_max | at most 2.60 V | 2.534 V | 2.546 V | ff_hot | met |
-| out_min_mc | at least 2.40 V, 10 samples | | 2.441 V | tt sample 5 | met (regmc, from enable) |
-| out_max_mc | at most 2.60 V, 10 samples | | 2.551 V | tt sample 9 | met (regmc, from enable) |
+| out_min | at least 2.40 V | 2.447 V | 2.439 V | ss_hot | met |
+| out_max | at most 2.60 V | 2.538 V | 2.544 V | ff_cold | met |
+| out_min_mc | at least 2.40 V, 10 samples | | 2.437 V | tt sample 5 | met (regmc, from enable) |
+| out_max_mc | at most 2.60 V, 10 samples | | 2.543 V | tt sample 3 | met (regmc, from enable) |
 | startup | at most 20 us | 5.85 us | 8.00 us | ss_cold | met |
-| ipeak | at most 2.0 mA | 0.923 mA | 1.639 mA | ff_cold | met |
-| ripple | at most 120 mV | 80.9 mV | 99.2 mV | ff_hot | met |
-| idd | at most 200 uA, tt | 76.4 uA | | | met |
-| atest | within 1 % | -0.085 % | -0.098 % | ff_cold | met |
-| atest_mc | within 1 %, 10 samples | | -0.41 % | tt sample 2 | met |
-| idd_off (stretch) | at most 1 uA, ff_hot | | 0.888 uA | ff_hot | met |
-| out_*_10u (stretch) | 2.40 to 2.60 V, 120 mV at 10 uA | 2.437 V, 2.523 V, 83.7 mV | 2.428 V, 2.528 V, 91.5 mV | ff_hot, ff_cold, ff_hot | met (reg's third window) |
-| vnode_max | at most 3.3 V, fast corners | | 3.212 V | ff_cold | met |
+| ipeak | at most 2.0 mA | 0.835 mA | 1.402 mA | ff_cold | met |
+| ripple | at most 120 mV | 80.2 mV | 91.8 mV | ff_hot | met |
+| idd | at most 200 uA, tt | 76.6 uA | | | met |
+| atest | within 1 % | -0.176 % | -0.176 % | tt | not signed off: the ff_cold run stopped on 'timestep too small' at 2.45 us; the other four met |
+| atest_mc | within 1 %, 10 samples | | -0.46 % | tt sample 5 | not signed off: sample 9 stopped on 'timestep too small' at 5.0 us; the other nine met |
+| idd_off (stretch) | at most 1 uA, ff_hot | | 0.875 uA | ff_hot | met |
+| out_*_10u (stretch) | 2.40 to 2.60 V, 120 mV at 10 uA | 2.439 V, 2.522 V, 81.7 mV | 2.428 V, 2.527 V, 91.5 mV | ss_hot, ff_cold, ff_hot | met (reg's third window) |
+| vnode_max | at most 3.3 V, fast corners | | 3.218 V | ff_cold | met |
 | cmp_offset | sigma at most 3 mV, 30 samples | 0.999 mV | | | met |
+| cmp_bias_start (the project's) | at most 0.8 us | 0.47 us | 0.59 us | ss_hot | met |
 | function_tt | 2.40 to 2.60 V, tt | 2.491 V | | | met |
 | function | 2.40 to 2.60 V | 2.491 V | 2.483 V | ss_hot | met |
-| atest_dc (the project's) | within 1 % | -0.030 % | -0.042 % | ss_cold | met |
-| vopen (nicop_core) | at least 2.75 V | 3.277 V | 2.945 V | ss_hot | met (ss_cold 2.963 V, ff_cold 3.582 V, ff_hot 3.535 V; core bench cut to 5.4 us, so a reading still rising) |
-| drive_2v75 (nicop_core, the project's) | surplus at least 0 uA with VOUT held at 2.75 V | 14.77 uA | 6.25 uA | ss_hot | met (vopen's limit as a current, 5 uA and both dividers drawn; ss_cold 6.55 uA, ff_cold 23.95 uA, ff_hot 23.16 uA) |
-| model_startup | error at most 10 % | 5.37 % | 5.94 % | ss_hot | met (ss_cold 5.18, ff_cold 4.35, ff_hot 2.22 %; model against the extracted core, whose start-up run now takes regmc's setting) |
-| seq_bench | no failed check | 0 | | | met (model) |
+| atest_dc (the project's) | within 1 % | -0.029 % | -0.042 % | ss_cold | met |
+| vopen (nicop_core) | at least 2.75 V | 3.267 V | 2.931 V | ss_hot | met (core bench cut to 5.4 us, so a reading still rising) |
+| drive_2v75 (nicop_core, the project's) | surplus at least 0 uA with VOUT held at 2.75 V | 14.54 uA | 5.95 uA | ss_hot | met |
+| model_startup | error at most 10 % | 3.55 % | 3.55 % | tt | met (ss_cold 2.18, ss_hot 3.35, ff_cold 2.27, ff_hot 1.23 %; model on Dickson's equation against the extracted core) |
+| seq_bench | no failed check | 0 | | | met (model, and driven REG) |
 | seq_reset | no unknown output | 0 | | | met (Icarus, RTL) |
 | flow_violations | none | 0 | | | met (routed) |
-| flow_setup | slack at least 0 | 38.98 ns | | slow | met (fast 39.45 ns, routed with extracted parasitics) |
-| flow_hold | slack at least 0 | 0.102 ns | | fast | met (slow 0.594 ns) |
+| flow_setup | slack at least 0 | 38.98 ns | | slow | met (routed with extracted parasitics) |
+| flow_hold | slack at least 0 | 0.102 ns | | fast | met |
+| flow_derate (the project's) | at least 5 % | 5.00 % | | | met (read back from the routed timing) |
+| flow_netlist_bench, flow_netlist_reset (the project's) | no failed check, no unknown output | 0, 0 | | | met (routed netlist, the kit's cell models, Icarus) |
 
-The CI verdicts, run of a9b007f: signoff/nicop.toml SIGNOFF PASS (lock, spec 21 of 21, faults 2
-of 2) and signoff/nicop_core.toml SIGNOFF PASS (lock, DRC, LVS, extraction, spec 3 of 3, faults 2
-of 2). The run of a9b007f took 1 h 2 min of wall time and 28,065 CPU s (user), against 1 h 12 min
-and 31,052 s in the run of 8ea3022 and 1 h 38 min and 32,319 s in that of 28113ec: CI is not yet
-within the 45 minutes on eight cores that the design review set, nor near the specification's
-aim of 30 minutes, which stands in signoff/pending (CPU note). The CI run of eb0f525 failed
-without naming the failed item (most likely reg's ss_cold run at its 50-minute time-out on a
-slower machine; CPU note): reg's time-out is now 90 minutes, and `make test` ends with every
-configuration's failed checks.
+The CI verdicts, run of b94d245: signoff/nicop.toml failed its spec check (23 of 25 items; atest
+at ff_cold stopped at 2.45 us and atest's sample 9 at 5.0 us, both 'timestep too small', so atest
+and atest_mc each miss one value), and signoff/nicop_core.toml SIGNOFF PASS. atest's deck had
+taken the VREF ramp of the other decks in that commit; it is back to a constant VREF, and its
+fifteen runs were started on it when this was written, and their outcome is not recorded here (single runs, not yet a CI run). That run took 1 h 30 min of wall time and
+35,391 CPU s (user), with other runs beside it for part of it (CPU note), against 1 h 2 min and
+28,065 s in the run of a9b007f, which had the machine to itself: CI is not yet within the
+45 minutes on eight cores that the design review set, nor near the specification's aim of
+30 minutes, which stands in signoff/pending (CPU note).
 
-Four faults, each a patch applied to a copy, are planted in CI, and all four are caught: a 2 %
-ratio slip in the test divider fails atest_dc at every corner (-2.03 % at tt), switch wells tied
-to their input node fail LVS, the sequencer's window bounds swapped fail seq_bench (5 failed
-checks), and stage 2's capacitor drawn at a quarter of its area (moving the model's Voc and
+Five faults, each a patch applied to a copy, are planted in CI, and all five are caught: a 2 %
+ratio slip in the test divider fails atest_dc at every corner, switch wells tied to their input
+node fail LVS, the sequencer's window bounds swapped and its lower bound compared with `>` for
+`>=` each fail seq_bench, and stage 2's capacitor drawn at a quarter of its area (moving the model's Voc and
 Rout) leaves the pump short of 5 uA and the dividers at 2.75 V at the slow corners, so
-drive_2v75 misses (-2.38 uA at ss_hot, -1.98 uA at ss_cold; its unregulated output read 2.527 V
-and 2.545 V there in the CI run of 8ea3022, when the fault was aimed at vopen). `make test` writes each configuration's whole table to
+drive_2v75 misses at the slow corners. `make test` writes each configuration's whole table to
 build/signoff/NAME/spec/table.md. The design notes give the schematic figures where they differ,
-and the crossings of the ranges (every row met at all four on the final decks; one case that no
-row can set stands in signoff/pending).
+and the crossings of the ranges (every row met at all four, run again on the clock buffer's
+change; one case that no row can set stands in signoff/pending).
 
 ## The drawn core
 
@@ -155,10 +157,12 @@ stock OpenROAD flow) and `PYTHON_EXE=/opt/eda/bin/python3` (a Python with KLayou
 module). `.ci/run` checks for each of these before `make test` and stops when one is missing.
 
 The last line of `signoff` is the verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means
-that everything that failed is on the pending list. In the CI
-run of a9b007f both configurations ended SIGNOFF PASS; the rows left in the pending list are the
-project's own, which signoff does not judge: the specification's aim for CI's time, and one
-crossing of the ranges that no row can set (the passives against the transistors).
+that everything that failed is on the pending list. In the CI run of a9b007f both configurations
+ended SIGNOFF PASS; in that of b94d245 signoff/nicop.toml ended SIGNOFF FAIL on two atest solver
+stops (above). The rows in the pending list are the project's own, which signoff does not judge:
+the specification's aim for CI's time, one crossing of the ranges that no row can set (the
+passives against the transistors), the datasheet comparison's residuals and an unfinished
+solver count.
 
 ## Files
 

@@ -31,21 +31,20 @@ whose spacing follows the load, which keeps the supply current low at light load
 
 ![Start-up](datasheet_startup.png)
 
-*Start-up from EN at tt (1.2 V, 27 C) into 5 uA and 20 pF, core extracted
-(`signoff sim signoff/nicop.toml reg --corner tt --at iload=5u`, the reg run of
-`make datasheet`). The dashed lines are the 2.40 V and 2.60 V limits.*
+*Start-up from EN at tt (1.2 V, 27 C) into 5 uA and 20 pF, core extracted (the reg run at tt of
+the CI run of b94d245). The dashed lines are the 2.40 V and 2.60 V limits.*
 
 In that run the pump waits out the ready count, VOUT first reaches 2.40 V 5.85 us after EN, and
-REG first rises 6.21 us after EN, which is 124 cycles of the 20 MHz clock. After start-up VOUT
-stays between 2.449 and 2.534 V. Over the three whole burst periods from the first REG rise at
-5 uA the ripple is 81.0 mV, the mean supply current 76.4 uA and the peak 0.918 mA. Each
+REG first rises 6.22 us after EN, which is 124 cycles of the 20 MHz clock. After start-up VOUT
+stays between 2.447 and 2.538 V. Over the three whole burst periods from the first REG rise at
+5 uA the ripple is 80.2 mV, the mean supply current 76.6 uA and the peak 0.835 mA. Each
 burst stops near 2.53 V, a few plate steps past the comparator's threshold, and the next starts
 near 2.45 V:
 
 ![Regulation](datasheet_regulation.png)
 
 *VOUT and REG in regulation at tt, 5 uA and 20 pF, core extracted (the same run). The load steps
-to 0 uA 3 us after the first REG rise.*
+to 0 uA 3 us after the first REG rise, and to 10 uA 2.5 us later.*
 
 REG is a status output for the self-test sequencer and for the system. It is only meaningful
 after the ready count and while EN is high.
@@ -65,8 +64,8 @@ The comparator is the only self-biased block. Its reference current is set by a 
 It must settle within the ready count, because RUN and REG are held low for those 16 cycles
 (0.8 us) and the first decision after that has to be a real one. The comparator bench reads the
 time from EN at VDD/2 until the tail current stays within 10 % of its final value (cmp.t_bias_us),
-and the row cmp_bias_start holds it under 0.8 us at every corner. The review of the built macro
-read 0.35 us at ff_cold to 0.59 us at ss_hot (schematic).
+and the row cmp_bias_start holds it under 0.8 us at every corner. In the CI run of b94d245 it
+read 0.35 us at ff_cold to 0.59 us at ss_hot (schematic comparator).
 
 The pump starts from its start-up diodes. Each stage has a diode-connected hv PMOS beside its
 charge-transfer switch, which carries the first cycles while the switch gates still have no
@@ -133,7 +132,7 @@ bench's macro with EN dropped for 30 ns, core extracted, commit 4cf3306).
 | 1 us | 2.25 V | 2.35 V | 98 | 116 |
 | 2 us | 2.48 V | 2.51 V | 105 | 122 |
 
-*Model view at tt, Icarus, tests/seq/nicop_en_drop.sv for commit CLKCOMMIT (EN falls at a trip in
+*Model view at tt, Icarus, tests/seq/nicop_en_drop.sv for commit b94d245 (EN falls at a trip in
 regulation, the 5 ns drop across a clock edge so that the sequencer sees it; the dip is VOUT at the
 drop less the lowest VOUT until the restart is judged, and the count is the sequencer's count of
 the restart). A start from 0 V counts 106 cycles at
@@ -164,11 +163,20 @@ held at 1.2 V. A fit whose current does not fall with VOUT, or whose Voc lies ab
 VDD (1 + N), stops the bench. It then compares the model's start-up with the macro's on
 transistors:
 
-MODEL_TABLE
+| corner | k | Vt | C | IMAX | Voc | start-up, transistors | start-up, model | error |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.928 | 0.955 V | 2.46 pF | 39.2 uA | 4.70 V | 5.894 us | 5.685 us | -3.6 % |
+| ss_cold | 0.923 | 1.027 V | 2.24 pF | 28.0 uA | 4.04 V | 8.061 us | 7.885 us | -2.2 % |
+| ss_hot | 0.918 | 0.965 V | 2.29 pF | 29.6 uA | 4.08 V | 7.900 us | 7.635 us | -3.4 % |
+| ff_cold | 0.938 | 0.908 V | 2.60 pF | 49.5 uA | 5.36 V | 4.794 us | 4.685 us | -2.3 % |
+| ff_hot | 0.934 | 0.844 V | 2.64 pF | 47.9 uA | 5.41 V | 4.895 us | 4.835 us | -1.2 % |
+
+*Model bench in the CI run of commit b94d245, core extracted, the other blocks schematic; k, Vt, C,
+IMAX and Voc from the transistors, the start-up of the model from Icarus.*
 
 The line holds from about 1.8 V to 3.1 V. Above that the pump's current falls faster, so the
 model's unregulated output at 5 uA (3.81 V at tt) lies about 0.3 V above the pump's (3.54 V at tt,
-interpolated from core runs held at 3.5 V and 3.85 V, scratch runs for commit CLKCOMMIT), and the
+interpolated from core runs held at 3.5 V and 3.85 V, scratch runs for commit b94d245), and the
 model serves start-up and regulation, not the unregulated output. Its default parameters are the
 tt row.
 
@@ -197,7 +205,7 @@ loads of the reference paper, the energy of each kind of edge and the peak suppl
 
 **Conditions.** The pump core with its clock buffers at tt (1.2 V, 27 C), extracted and on the
 schematic, clocked at 20 MHz without a stop (CMP held low, EN high), `make datasheet`, run for commit
-DSCOMMIT. VOUT is held by a source at 3.78, 3.83
+b94d245. VOUT is held by a source at 3.78, 3.83
 and 3.88 V, and the deck reads the current that the pump delivers into it. The output that a load
 R settles to is where that current equals VOUT/R. Each held voltage runs twice, with the pump's nodes
 started 0.1 V below and 0.1 V above the core bench's line, so that the two runs bracket the settled
@@ -327,38 +335,43 @@ which the charge control lowers 2.7 times on the extracted core.
 
 ## Results
 
-From the CI run of commit a9b007f, SIGNOFF PASS for both configurations (the README's table).
+From the CI run of commit b94d245 (the README's table): signoff/nicop_core.toml SIGNOFF PASS, and
+signoff/nicop.toml every row met but atest and atest_mc, each of which lost one run to a solver
+stop.
 The pump core with its clock buffers is extracted (capacitance only) in every
 transistor figure, and the dividers, comparator and test mux are schematic with estimated wire
 loads. Worst over the five corners unless stated.
 
 | row | limit | tt | worst | where | status |
 |---|---|---|---|---|---|
-| out_min | at least 2.40 V | 2.449 V | 2.437 V | ff_hot | met |
-| out_max | at most 2.60 V | 2.534 V | 2.546 V | ff_hot | met |
-| out_min_mc | at least 2.40 V, 10 samples | | 2.441 V | tt sample 5 | met (regmc, from enable) |
-| out_max_mc | at most 2.60 V, 10 samples | | 2.551 V | tt sample 9 | met (regmc, from enable) |
+| out_min | at least 2.40 V | 2.447 V | 2.439 V | ss_hot | met |
+| out_max | at most 2.60 V | 2.538 V | 2.544 V | ff_cold | met |
+| out_min_mc | at least 2.40 V, 10 samples | | 2.437 V | tt sample 5 | met (regmc, from enable) |
+| out_max_mc | at most 2.60 V, 10 samples | | 2.543 V | tt sample 3 | met (regmc, from enable) |
 | startup | at most 20 us | 5.85 us | 8.00 us | ss_cold | met |
-| ipeak | at most 2.0 mA | 0.923 mA | 1.639 mA | ff_cold | met |
-| ripple | at most 120 mV | 80.9 mV | 99.2 mV | ff_hot | met |
-| idd | at most 200 uA, tt | 76.4 uA | | | met |
-| atest | within 1 % | -0.085 % | -0.098 % | ff_cold | met |
-| atest_mc | within 1 %, 10 samples | | -0.41 % | tt sample 2 | met |
-| idd_off (stretch) | at most 1 uA, ff_hot | | 0.888 uA | ff_hot | met |
-| out_*_10u (stretch) | 2.40 to 2.60 V, 120 mV at 10 uA | 2.437 V, 2.523 V, 83.7 mV | 2.428 V, 2.528 V, 91.5 mV | ff_hot, ff_cold, ff_hot | met (reg's third window) |
-| vnode_max | at most 3.3 V, fast corners | | 3.212 V | ff_cold | met |
+| ipeak | at most 2.0 mA | 0.835 mA | 1.402 mA | ff_cold | met |
+| ripple | at most 120 mV | 80.2 mV | 91.8 mV | ff_hot | met |
+| idd | at most 200 uA, tt | 76.6 uA | | | met |
+| atest | within 1 % | -0.176 % | -0.176 % | tt | not signed off: the ff_cold run stopped on 'timestep too small' at 2.45 us; the other four met |
+| atest_mc | within 1 %, 10 samples | | -0.46 % | tt sample 5 | not signed off: sample 9 stopped on 'timestep too small' at 5.0 us; the other nine met |
+| idd_off (stretch) | at most 1 uA, ff_hot | | 0.875 uA | ff_hot | met |
+| out_*_10u (stretch) | 2.40 to 2.60 V, 120 mV at 10 uA | 2.439 V, 2.522 V, 81.7 mV | 2.428 V, 2.527 V, 91.5 mV | ss_hot, ff_cold, ff_hot | met (reg's third window) |
+| vnode_max | at most 3.3 V, fast corners | | 3.218 V | ff_cold | met |
 | cmp_offset | sigma at most 3 mV, 30 samples | 0.999 mV | | | met |
+| cmp_bias_start (the project's) | at most 0.8 us | 0.47 us | 0.59 us | ss_hot | met |
 | function_tt | 2.40 to 2.60 V, tt | 2.491 V | | | met |
 | function | 2.40 to 2.60 V | 2.491 V | 2.483 V | ss_hot | met |
-| atest_dc (the project's) | within 1 % | -0.030 % | -0.042 % | ss_cold | met |
-| vopen (nicop_core) | at least 2.75 V | 3.277 V | 2.945 V | ss_hot | met (ss_cold 2.963 V, ff_cold 3.582 V, ff_hot 3.535 V; core bench cut to 5.4 us, so a reading still rising) |
-| drive_2v75 (nicop_core, the project's) | surplus at least 0 uA with VOUT held at 2.75 V | 14.77 uA | 6.25 uA | ss_hot | met (vopen's limit as a current, 5 uA and both dividers drawn; ss_cold 6.55 uA, ff_cold 23.95 uA, ff_hot 23.16 uA) |
-| model_startup | error at most 10 % | 5.37 % | 5.94 % | ss_hot | met (ss_cold 5.18, ff_cold 4.35, ff_hot 2.22 %; model against the extracted core, whose start-up run now takes regmc's setting) |
-| seq_bench | no failed check | 0 | | | met (model) |
+| atest_dc (the project's) | within 1 % | -0.029 % | -0.042 % | ss_cold | met |
+| vopen (nicop_core) | at least 2.75 V | 3.267 V | 2.931 V | ss_hot | met (core bench cut to 5.4 us, so a reading still rising) |
+| drive_2v75 (nicop_core, the project's) | surplus at least 0 uA with VOUT held at 2.75 V | 14.54 uA | 5.95 uA | ss_hot | met |
+| model_startup | error at most 10 % | 3.55 % | 3.55 % | tt | met (ss_cold 2.18, ss_hot 3.35, ff_cold 2.27, ff_hot 1.23 %; model on Dickson's equation against the extracted core) |
+| seq_bench | no failed check | 0 | | | met (model, and driven REG) |
 | seq_reset | no unknown output | 0 | | | met (Icarus, RTL) |
 | flow_violations | none | 0 | | | met (routed) |
-| flow_setup | slack at least 0 | 38.98 ns | | slow | met (fast 39.45 ns, routed with extracted parasitics) |
-| flow_hold | slack at least 0 | 0.102 ns | | fast | met (slow 0.594 ns) |
+| flow_setup | slack at least 0 | 38.98 ns | | slow | met (routed with extracted parasitics) |
+| flow_hold | slack at least 0 | 0.102 ns | | fast | met |
+| flow_derate (the project's) | at least 5 % | 5.00 % | | | met (read back from the routed timing) |
+| flow_netlist_bench, flow_netlist_reset (the project's) | no failed check, no unknown output | 0, 0 | | | met (routed netlist, the kit's cell models, Icarus) |
 
 ## The drawn core
 

@@ -220,9 +220,49 @@ between runs. reg's ss_cold run took 1,760 CPU s and ended 38 minutes into signo
 atest, submitted after reg and regmc in the locked rows' order, and the model bench after it,
 filled the remaining 24 minutes.
 
+## The run of b94d245
+
+The CI run of commit b94d245 (`.ci/run` on a clean clone with an empty HOME, eight cores, under
+/usr/bin/time) took 1 h 30 min of wall time and 35,391 CPU s (user). signoff/nicop_core.toml gave
+SIGNOFF PASS; signoff/nicop.toml missed two atest runs to solver stops, every other row met. It did not have the machine to itself: single runs and a solver count started before it
+(clkbuf, vref0, modes, pumpstart and reg runs, and 16 copies of the model's hold run) went on
+beside it at the lowest priority, and from minute 36 to minute 78 four more single runs of reg,
+modes and pumpstart ran beside it at normal priority. Its wall time is therefore longer than the
+same runs alone would take; the CPU figures are each process's own. Each run's CPU time is the user time of its ngspice process, sampled every
+5 s from /proc:
+
+| bench | runs | mean a run | longest | in all | the same in a9b007f |
+|---|---|---|---|---|---|
+| reg | 5, one a corner | 1,484 s | 1,953 s (ss_cold) | 7,419 s | 6,436 s |
+| regmc | 10 samples at tt | 791 s | 844 s | 7,915 s | 6,775 s |
+| atest | 15: five corners, ten samples (two stopped) | 638 s | 765 s (ss_cold) | 9,570 s | 7,314 s |
+| model | 15 ngspice runs, three a corner | 233 s | 631 s (the ss_cold start-up) | 3,502 s | 2,715 s |
+| cmp | 30 samples and five corners | 23 s | 29 s | 813 s | 334 s |
+| off | 1, ff_hot | 94 s | | 94 s | 63 s |
+| atestdc | 5, one a corner | 5 s | 7 s | 23 s | 16 s |
+| fault atest_divider_slip | atestdc at five corners | 9 s | 11 s | 46 s | 20 s |
+| core (nicop_core.toml) | 5, one a corner | 692 s | 732 s (ff_cold) | 3,459 s | 2,822 s |
+| corehold (nicop_core.toml) | 5, one a corner | 156 s | 173 s (ff_cold) | 779 s | 675 s |
+| fault stage2_cap_quarter | corehold at five corners | 114 s | 125 s (ff_cold) | 568 s | 429 s |
+| all ngspice runs | | | | 34,186 s | 27,598 s |
+
+Most runs took 15 to 30 % more CPU time than the same decks in the run of a9b007f, which had the
+machine to itself: with more runs than cores the user time of each run rises, as the CPU note
+has seen before between shared and unshared runs. The cmp bench's five corner runs for
+cmp_bias_start and its samples came to 813 s. On two cores the run's 35,391 CPU s would take
+about 4.9 hours against CI's 120 minutes.
+
+What issue 13 added: the row cmp_bias_start runs the comparator bench at the five corners (five
+runs of about 25 s); the model bench runs three ngspice runs a corner in place of four (a 3.21 us
+stepped hold for two 1.82 us holds, and a charge run that also gives k), about the same CPU
+(model note); the second logic fault and the flow's derate read-back and routed-netlist runs take
+seconds. The clock-edge change (regulation flag and G1L) moved no bench's cost by more than the
+spread between runs.
+
 ## Where CI stands
 
-The last green CI run, of commit a9b007f, took 1 h 2 min of wall time and 28,065 CPU s (user),
+The CI run of b94d245 (above) took 1 h 30 min and 35,391 CPU s with other runs beside it, and
+two of its atest runs stopped. The last green CI run, of commit a9b007f, took 1 h 2 min of wall time and 28,065 CPU s (user),
 eight cores, both configurations SIGNOFF PASS. The bar that the design review set, 45 minutes on
 eight cores (about 18,000 CPU s), is not met, nor the specification's aim of 30 minutes, which
 stands in signoff/pending as the project's own row ci:wall_minutes. On two cores the same runs

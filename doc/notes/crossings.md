@@ -21,18 +21,33 @@ which the bench dropped afterwards (solver note; at ff_cold_passive_slow a scrat
 ngspice's 7 read the same -0.245 %). The earlier version of this note, from before the kick,
 is in the history; its vopen and atest stops no longer occur.
 
+Commit b94d245 changed the clock buffer (the regulation flag a nor2_1 of run_d and ready_n, G1L
+an inv_1; clock-edge spikes note) and ramped VREF with the supplies in reg's deck. The benches
+that hold the clock buffer were run again at the four crossings on that commit: clkbuf, core,
+corehold and reg. atest and atestdc were not run again, since they read the dividers' ratio and
+neither divider changed. cmp holds no part of the clock buffer. Its crossings ran again, at
+ff_cold_passive_slow in a fresh clone's `make crossings BENCH=cmp` of commit 0315529 and at the
+other three for commit b94d245, with the figures of the table below to the digits given.
+
 ## Whole macro (reg)
 
-| crossing | start-up | VOUT min / max (5 and 0 uA) | ripple | ipeak | node peak | 10 uA: min / max, ripple | CPU s |
-|---|---|---|---|---|---|---|---|
-| ss_cold_hv | 5.29 us | 2.454 / 2.542 V | 79.6 mV | 1.071 mA | 3.274 V | 2.441 / 2.527 V, 85.2 mV | 1,159 |
-| ff_hot_lv | 6.79 us | 2.439 / 2.521 V | 79.8 mV | 0.842 mA | 3.032 V | 2.430 / 2.513 V, 75.7 mV | 1,098 |
-| ss_cold_passive_fast | 7.46 us | 2.455 / 2.520 V | 64.2 mV | 0.651 mA | 3.185 V | 2.447 / 2.510 V, 58.1 mV | 1,392 |
-| ff_cold_passive_slow | 5.04 us | 2.454 / 2.538 V | 76.4 mV | 1.532 mA | 3.205 V | 2.444 / 2.533 V, 82.8 mV | 972 |
+| crossing | start-up | VOUT min / max (5 and 0 uA) | ripple | ipeak | node peak | 10 uA: min / max, ripple |
+|---|---|---|---|---|---|---|
+| ss_cold_hv | 5.30 us | 2.456 / 2.545 V | 89.9 mV | 0.969 mA (1.071) | 3.279 V | 2.442 / 2.526 V, 83.1 mV |
+| ff_hot_lv | 6.80 us | 2.439 / 2.521 V | 77.2 mV | 0.760 mA (0.842 before) | 3.029 V | 2.431 / 2.511 V, 76.1 mV |
+| ss_cold_passive_fast | 7.50 us | 2.454 / 2.521 V | 67.6 mV | 0.497 mA (0.651) | 3.187 V | 2.445 / 2.513 V, 68.1 mV |
+| ff_cold_passive_slow | 5.05 us | 2.457 / 2.544 V | 86.4 mV | 1.398 mA (1.532) | 3.214 V | 2.447 / 2.530 V, 83.3 mV |
 
-Every row of reg holds at every crossing, with no stop. The node peak at ss_cold_hv, 3.274 V, is
-the highest of all runs: the 3.3 V limit applies at the fast corner only, but a slow part at the
-high supply comes within 26 mV of it (the review's run on 086c4ae read 3.275 V).
+*Run again on the clock-edge change, commit b94d245, core extracted; the figures in brackets are
+the runs of 7f83a2e before it.The runs at ss_cold_hv and ss_cold_passive_fast are on reg's
+final deck, with VREF ramped; the other two were started before that change, whose first 20 ns
+are the only difference. At ss_cold_hv the deck that held VREF while VDD was 0 failed its
+operating point with the new flag (solver note); the final deck found it at once. The runs
+shared the machine with the CI run of b94d245, so their CPU times are not given.*
+
+Every row of reg holds at every crossing. The node peak at ss_cold_hv is the highest of all runs:
+the 3.3 V limit applies at the fast corner only, but a slow part at the high supply comes close
+to it.
 
 ## Test mode (atest, atestdc)
 
@@ -57,7 +72,7 @@ intervals (atest-reading note).
 | ff_cold_passive_slow | 4.82 / 3.51 ns | 15.7 ns | 1.66 mA (1.82) | 342 |
 
 *Run again on the clock-edge change (regulation flag a nor2_1 of run_d and ready_n, G1L an
-inv_1; clock-edge spikes note), commit CLKCOMMIT, schematic clock buffer; the figures in
+inv_1; clock-edge spikes note), commit b94d245, schematic clock buffer; the figures in
 brackets are the runs of 7f83a2e before it.*
 
 At ss_cold_passive_fast the larger MIM of the stage capacitor (cap wcs) slows F4, and F4's high
@@ -97,13 +112,13 @@ vopen is the lowest VOUT over the bench's last 0.5 us (4.9 to 5.4 us), from a st
 | ss_cold_passive_fast | 2.988 V (2.995) | +58 mV/us | 3.660 V | 0.647 / 0.482 V | 691 |
 | ff_cold_passive_slow | 3.517 V (3.526) | +129 mV/us | 4.189 V | 0.621 / 0.522 V | 560 |
 
-*Run again on the clock-edge change, commit CLKCOMMIT, core extracted; the figures in brackets
+*Run again on the clock-edge change, commit b94d245, core extracted; the figures in brackets
 are the runs of 624bbba before it. The smaller G1L costs switch 1 a little drive, 7 to 11 mV of
 vopen.*
 
 The unregulated output meets the 2.75 V of vopen at every crossing. The node peaks of the
 always-clocked core are no row: in the macro the comparator stops the pump at 2.5 V, and reg's node
-peak stays within 3.274 V (above).
+peak stays within 3.279 V (above).
 
 **A stop at ff_cold_passive_slow, mended.** With a truncation factor of 20, which would have cut
 the core bench's time points by 30 % and ran 24 shifted ff_cold copies through, the run at
@@ -127,7 +142,7 @@ factor 20 with 1 fF; core extracted, dividers on their schematic).
 | ss_cold_passive_fast | 8.34 uA (8.54) | 4.94 uA | 133 |
 | ff_cold_passive_slow | 18.59 uA (18.82) | 2.97 uA | 147 |
 
-*Run again on the clock-edge change, commit CLKCOMMIT, core extracted.*
+*Run again on the clock-edge change, commit b94d245, core extracted.*
 
 Every crossing runs through and meets the row (at least 0), as vopen above meets 2.75 V.
 

@@ -159,7 +159,7 @@ figures rest on the transient operating point, as every reg run's did before.
 **Traced with the clock-edge change.** With the regulation flag changed from an and2_2 on CMP to a
 nor2_1 of run_d and ready_n (clock-edge spikes note), reg's operating point at ss_cold and at the
 crossing ss_cold_hv failed outright: gmin and source stepping failed as before, and the transient
-fallback then stopped on 'timestep too small' (scratch `signoff sim` runs for commit CLKCOMMIT's
+fallback then stopped on 'timestep too small' (scratch `signoff sim` runs for commit b94d245's
 circuit). On the old circuit the same crossing also failed both steppings and was saved only by
 the fallback. The cause is the reference: the deck held VREF at 0.833 V behind 5 kOhm while VDD and
 the drivers sat at 0 V, so the operating point was a comparator with its input gate biased and no
@@ -167,13 +167,20 @@ supply, where the PSP models have no easy solution. An op-only copy of the faili
 with VREF rising from 0 V with the supplies (20 ns) converged at once, with no stepping.
 
 **Fix.** Every deck that ramps its supplies from 0 V ramps VREF with them (reg_stimulus.inc for reg
-and regmc, atest, modes and the model's start-up run), so the operating point has every node at
+and regmc, modes and the model's start-up run; atest did in b94d245, below), so the operating point has every node at
 0 V. Op-only checks of every deck that CI runs on the macro or the core, stopped once each run
 had printed its operating point (reg at the five corners, regmc's ten samples, atest at the five
 corners and ten samples, atestdc, off, core and corehold at the five corners), found it without
 the transient fallback in every one. Most converged at once; atest at ss_cold and ff_cold and off
 at ff_hot needed dynamic gmin stepping, which completed. atestdc and off start from full supplies
 and keep VREF constant.
+
+**atest stopped in CI with the ramp.** In the CI run of b94d245 two of atest's fifteen runs
+stopped on 'timestep too small': ff_cold at 2.45 us ('trouble with node vref') and tt sample 9 at
+5.0 us (switch 0's well PNP). Every other run of that CI run went through. atest's operating
+point had never needed the ramp, so its deck is back to a constant VREF. Its fifteen runs on that
+deck (single runs for the circuit of b94d245, side by side) were started on it when this was written, and their outcome is not recorded here. This is not a count of 24
+and not a CI run; the next CI run is the test of it.
 
 ## The comparator bench at ff_cold
 
@@ -368,3 +375,15 @@ macro from enable to 2.40 V reads only that instant, and ran under reg's setting
 change (scratch `signoff sim`, sixteen or more runs at once) ran through: t_start_tran 5.849 us
 at tt against 5.845 us in reg, model_startup 2.22 to 5.94 % (ss_hot) against 2.21 to 5.33 % in
 the CI run of 8ea3022, and the start-up runs took 436 to 680 CPU s against 446 to 902 s there.
+
+## The model's stepped hold run (commit b94d245)
+
+The model bench's hold run now steps VOUT through 1.2, 2.4 and 2.75 V in one 3.21 us run (model
+note) and keeps the hold runs' truncation factor of 20 with 100 aF on every node. A new deck under
+a looser setting needs its count: 24 copies of the ff_cold deck with the clock's first edge moved
+by 0 to 2.3 ns in 0.1 ns steps (scratch copies of the deck that the model bench wrote for commit
+b94d245's circuit, ngspice run directly, eight at a time at low priority beside the CI run).
+Eight copies (shifts 0, 0.1 and 1.0 to 1.5 ns) ran through with no stop; the other sixteen were
+started but stopped unfinished when the session's time ran out, so the count stands at 8 of 24
+and is listed in signoff/pending (solver:model_hold_count). The five corners of the CI run of b94d245 ran through.
+
