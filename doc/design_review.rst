@@ -254,7 +254,7 @@ Review of the first circuit
      - Two stops in the CI run of b94d245, both in atest: ff_cold at 2.45 us ('trouble
        with node vref') and tt sample 9 at 5.0 us (switch 0's well PNP). That commit's atest deck
        had taken the VREF ramp of the reg deck (solver note); it is back to a constant VREF, and its
-       fifteen runs were started on it when this was written, and their outcome is not recorded here (single runs, not yet a CI run). Before the kick, one stop in 71 runs (reg at tt, sample 2, at the PNP of switch
+       fifteen runs all ran through with no stop, every value met (ff_cold +0.027 %, tt -0.202 %, the ten samples -0.64 to +0.26 %, ss_cold, ss_hot and ff_hot -0.037 to +0.033 %) (single runs, not yet a CI run). Before the kick, one stop in 71 runs (reg at tt, sample 2, at the PNP of switch
        0's well); with it, in the CI run of 08a8e22, the core bench at ff_cold at 7.36 us, again
        at that PNP. Counted over shifted copies of that deck, it stopped in eight of twelve with
        100 aF on every node and in two of twenty-four with 1 fF, which the core bench now has

@@ -91,7 +91,7 @@ The CI verdicts, run of b94d245: signoff/nicop.toml failed its spec check (23 of
 at ff_cold stopped at 2.45 us and atest's sample 9 at 5.0 us, both 'timestep too small', so atest
 and atest_mc each miss one value), and signoff/nicop_core.toml SIGNOFF PASS. atest's deck had
 taken the VREF ramp of the other decks in that commit; it is back to a constant VREF, and its
-fifteen runs were started on it when this was written, and their outcome is not recorded here (single runs, not yet a CI run). That run took 1 h 30 min of wall time and
+fifteen runs all ran through with no stop, every value met (ff_cold +0.027 %, tt -0.202 %, the ten samples -0.64 to +0.26 %, ss_cold, ss_hot and ff_hot -0.037 to +0.033 %) (single runs, not yet a CI run). That run took 1 h 30 min of wall time and
 35,391 CPU s (user), with other runs beside it for part of it (CPU note), against 1 h 2 min and
 28,065 s in the run of a9b007f, which had the machine to itself: CI is not yet within the
 45 minutes on eight cores that the design review set, nor near the specification's aim of
