@@ -502,6 +502,13 @@ fresh clone, the older figures of this table).
      - Every result names its run: the CI run of b94d245 where a row reads it, single runs for
        commit b94d245 where no row does (clkbuf, vref0, modes, pumpstart, the crossings), and an
        older figure only where a row's history is given as such.
+   * - D10
+     - README and datasheet overstated idd_off, a floating VREF, TCLK, ATEST's settling and where
+       output rows start.
+     - medium
+     - Statements narrowed, settled idd_off in signoff/pending.
+     - single runs for 75ea5b4
+     - idd_off 1.109 uA settled, missed. An open VREF needs 0.5 pF.
    * - F1
      - Mismatch rows moved to the test-mode bench would drop start-up from enable.
      - high

@@ -59,7 +59,7 @@ xout OUT y enb VDD VSS sg13g2_nor2_1
 
 * INN pull-down
 * three 30 um long devices from the bias: about 9 nA from VREF, so an open VREF falls to 0 and the
-* pump stays stopped (R10)
+* pump stops, but only after the pair's gate charge at EN has drained from an unloaded pin (R10)
 xMpull1 INN nb pull1 VSS sg13_lv_nmos w=0.3u l=30u
 xMpull2 pull1 nb pull2 VSS sg13_lv_nmos w=0.3u l=30u
 xMpull3 pull2 nb VSS VSS sg13_lv_nmos w=0.3u l=30u

@@ -5,7 +5,7 @@ SG13G2, for the gates of a 2.4 GHz T/R switch (up to 5 uA and 20 pF). A four-sta
 with PMOS charge-transfer switches runs from a 20 MHz clock; each plate driver is fed through its
 own charge-control PMOS, which sets the edge's time constant and so the supply's peak current.
 A comparator on a 3:1 divider stops the pump clock when VOUT/3 reaches VREF (skip mode) and
-raises REG. A test mode runs the pump from a tester clock and brings VOUT/3 out on ATEST.
+raises REG. A test mode runs the pump from a 20 MHz tester clock and brings VOUT/3 out on ATEST.
 
 Status: the whole circuit on transistors, with the pump core and its clock buffers drawn in
 Magic (DRC clean, LVS matched) and simulated extracted in every bench of the macro. Switches 1 to 3
@@ -58,17 +58,17 @@ schematic. Worst over the five corners unless stated.
 
 | row | limit | tt | worst | where | status |
 |---|---|---|---|---|---|
-| out_min | at least 2.40 V | 2.447 V | 2.439 V | ss_hot | met |
-| out_max | at most 2.60 V | 2.538 V | 2.544 V | ff_cold | met |
-| out_min_mc | at least 2.40 V, 10 samples | | 2.437 V | tt sample 5 | met (regmc, from enable) |
-| out_max_mc | at most 2.60 V, 10 samples | | 2.543 V | tt sample 3 | met (regmc, from enable) |
+| out_min | at least 2.40 V, from REG's first rise | 2.447 V | 2.439 V | ss_hot | met |
+| out_max | at most 2.60 V, from the first 2.40 V crossing | 2.538 V | 2.544 V | ff_cold | met |
+| out_min_mc | at least 2.40 V from REG's first rise, 10 samples | | 2.437 V | tt sample 5 | met (regmc, from enable) |
+| out_max_mc | at most 2.60 V from the first 2.40 V crossing, 10 samples | | 2.543 V | tt sample 3 | met (regmc, from enable) |
 | startup | at most 20 us | 5.85 us | 8.00 us | ss_cold | met |
 | ipeak | at most 2.0 mA | 0.835 mA | 1.402 mA | ff_cold | met |
 | ripple | at most 120 mV | 80.2 mV | 91.8 mV | ff_hot | met |
 | idd | at most 200 uA, tt | 76.6 uA | | | met |
 | atest | within 1 % | -0.176 % | -0.176 % | tt | not signed off: the ff_cold run stopped on 'timestep too small' at 2.45 us; the other four met |
 | atest_mc | within 1 %, 10 samples | | -0.46 % | tt sample 5 | not signed off: sample 9 stopped on 'timestep too small' at 5.0 us; the other nine met |
-| idd_off (stretch) | at most 1 uA, ff_hot | | 0.875 uA | ff_hot | met |
+| idd_off (stretch) | at most 1 uA, ff_hot | | 1.109 uA | ff_hot | missed: the off bench's 4 us reading (0.875 uA) is not settled, and the off deck's operating point with CLK held reads 1.109 uA from VDD and 0.016 uA from VREF (scratch run for commit 75ea5b4, core extracted) |
 | out_*_10u (stretch) | 2.40 to 2.60 V, 120 mV at 10 uA | 2.439 V, 2.522 V, 81.7 mV | 2.428 V, 2.527 V, 91.5 mV | ss_hot, ff_cold, ff_hot | met (reg's third window) |
 | vnode_max | at most 3.3 V, fast corners | | 3.218 V | ff_cold | met |
 | cmp_offset | sigma at most 3 mV, 30 samples | 0.999 mV | | | met |
@@ -161,8 +161,9 @@ that everything that failed is on the pending list. In the CI run of a9b007f bot
 ended SIGNOFF PASS; in that of b94d245 signoff/nicop.toml ended SIGNOFF FAIL on two atest solver
 stops (above). The rows in the pending list are the project's own, which signoff does not judge:
 the specification's aim for CI's time, one crossing of the ranges that no row can set (the
-passives against the transistors), the datasheet comparison's residuals and an unfinished
-solver count.
+passives against the transistors), the datasheet comparison's residuals, an unfinished
+solver count and the settled disabled current, which misses the stretch row idd_off while
+signoff's row passes on the off bench's unsettled reading.
 
 ## Files
 

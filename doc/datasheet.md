@@ -35,8 +35,12 @@ whose spacing follows the load, which keeps the supply current low at light load
 the CI run of b94d245). The dashed lines are the 2.40 V and 2.60 V limits.*
 
 In that run the pump waits out the ready count, VOUT first reaches 2.40 V 5.85 us after EN, and
-REG first rises 6.22 us after EN, which is 124 cycles of the 20 MHz clock. After start-up VOUT
-stays between 2.447 and 2.538 V. Over the three whole burst periods from the first REG rise at
+REG first rises 6.22 us after EN, which is 124 cycles of the 20 MHz clock. From REG's first rise
+VOUT stays between 2.447 and 2.538 V. The output rows are read from REG's first rise, and out_max
+already from the first 2.40 V crossing. Between that crossing and REG's first rise, the droop
+between the last plate steps takes VOUT back to within about a millivolt of 2.40 V (2.401 V at tt
+and at ss_hot, single reg runs for commit 75ea5b4, core extracted), and no row holds it above
+2.40 V there. Over the three whole burst periods from the first REG rise at
 5 uA the ripple is 80.2 mV, the mean supply current 76.6 uA and the peak 0.835 mA. Each
 burst stops near 2.53 V, a few plate steps past the comparator's threshold, and the next starts
 near 2.45 V:
@@ -80,6 +84,15 @@ is switched onto ATEST through a transmission gate. ATEST then reads VOUT/3 into
 1 GOhm and 20 pF. With TM low ATEST is high impedance. TM has a weak pull-down, so a floating TM
 means normal operation.
 
+TCLK must run at 20 MHz, as CLK does. The pump's output current falls with its clock, so on a
+slower TCLK the pump delivers less current and may not reach regulation at 5 uA. The test-mode
+figures (the atest row) hold at 20 MHz only, which is where the atest bench runs.
+
+ATEST sits behind the test tap's 280 kOhm, so on the tester's 20 pF it settles with a time
+constant of 6.7 us at tt and 8.6 us at ss_cold (atest bench, single runs for commit 75ea5b4, core
+extracted). It is within 1 % of VOUT/3 only some five time constants after VOUT reaches
+regulation, about 43 us at ss_cold, and a tester that reads it sooner can fail a good part.
+
 The self-test sequencer (rtl/nicop_seq.sv) checks that the pump starts in the expected time. It
 counts clock cycles from the rise of EN to the first rise of REG, and raises PASS only if that
 count lies inside a window of 20 to 400 cycles (1 to 20 us at 20 MHz). It synchronises EN and REG
@@ -90,11 +103,11 @@ The sequencer must run on the clock that the pump sees, CLK with TM low and TCLK
 macro does not bring its selected clock out, so the integrator builds the same selection beside
 it, a 2:1 clock mux (clk = TM ? TCLK : CLK) driven by the TM that drives the macro. On CLK alone
 the sequencer passes a comparator stuck high in test mode. REG then rises after the 16 ready
-cycles of TCLK, which with a tester clock four times slower than CLK are 64 CLK cycles, inside the
-window. A plain mux may pass a runt pulse when TM changes while both clocks run, so TM must change
-only while EN is low. The sequencer is then held clear and the macro's ready counter is in reset,
-so a runt edge changes neither. A glitch-free clock switch is needed only where TM must change
-with EN high.
+cycles of TCLK, which with a tester clock four times slower than CLK (a tester off the 20 MHz
+that test mode asks for) are 64 CLK cycles, inside the window. A plain mux may pass a runt pulse
+when TM changes while both clocks run, so TM must change only while EN is low. The sequencer is
+then held clear and the macro's ready counter is in reset, so a runt edge changes neither. A
+glitch-free clock switch is needed only where TM must change with EN high.
 
 Its bench runs, around the model, a good pump, a dead pump, one that regulates too early and one
 too late, the stuck comparator in test mode with TCLK at a quarter of CLK, a re-enable and an EN
@@ -187,12 +200,23 @@ tt row.
 | VDD, VSS | supply | 1.08 to 1.32 V | core supply, VSS is the substrate |
 | EN | in | VDD | 1 runs the macro; 0 stops the clock, parks the plates low, turns the bias off, discharges VOUT and clears REG |
 | CLK | in | VDD | 20 MHz functional clock |
-| TCLK | in | VDD | tester clock, used when TM = 1 |
+| TCLK | in | VDD | tester clock, used when TM = 1, 20 MHz as CLK (the pump delivers less current on a slower clock) |
 | TM | in | VDD | test mode, weak pull-down: clock from TCLK, test tap to ATEST |
-| VREF | in | 0.833 V | reference; a gate with a weak pull-down, so a floating VREF stops the pump |
+| VREF | in | 0.833 V | reference, driven while EN is high; a floating VREF stops the pump only with about 0.5 pF or more on the pin (below) |
 | VOUT | out | 2.5 V | to the switch gates, up to 5 uA and 20 pF |
 | ATEST | out | up to 1.1 V | VOUT/3 in test mode, high impedance otherwise |
 | REG | out | VDD | 1 when VOUT/3 has reached VREF, held 0 during the ready count |
+
+VREF is a comparator gate with a weak pull-down. With VREF lost the comparator reads VOUT as
+regulated, so the pump stays stopped and REG rises with the ready count, which the self-test fails.
+When EN rises, though, the comparator's input gate charge lifts a floating VREF, and the pump runs
+until the pull-down has brought it back. How long it runs depends on the capacitance on the pin.
+With 0.5 pF REG rose with the ready count at ff_hot. With 0.2 pF (a pad and its wire) it did so at
+tt, but rose 1.09 us after EN at ff_hot, and with only the top level's 20 fF it rose 1.61 us
+after EN at tt, with VOUT at 0.59 V. Both lie inside the self-test's window of 1 to 20 us, so the
+self-test can pass a part whose VREF is open (vref0 bench with no load current, at tt and ff_hot
+and in copies with the pin's capacitance changed, single runs for commit 75ea5b4, core
+extracted).
 
 ## Charge control, shorted and present
 
@@ -344,17 +368,17 @@ loads. Worst over the five corners unless stated.
 
 | row | limit | tt | worst | where | status |
 |---|---|---|---|---|---|
-| out_min | at least 2.40 V | 2.447 V | 2.439 V | ss_hot | met |
-| out_max | at most 2.60 V | 2.538 V | 2.544 V | ff_cold | met |
-| out_min_mc | at least 2.40 V, 10 samples | | 2.437 V | tt sample 5 | met (regmc, from enable) |
-| out_max_mc | at most 2.60 V, 10 samples | | 2.543 V | tt sample 3 | met (regmc, from enable) |
+| out_min | at least 2.40 V, from REG's first rise | 2.447 V | 2.439 V | ss_hot | met |
+| out_max | at most 2.60 V, from the first 2.40 V crossing | 2.538 V | 2.544 V | ff_cold | met |
+| out_min_mc | at least 2.40 V from REG's first rise, 10 samples | | 2.437 V | tt sample 5 | met (regmc, from enable) |
+| out_max_mc | at most 2.60 V from the first 2.40 V crossing, 10 samples | | 2.543 V | tt sample 3 | met (regmc, from enable) |
 | startup | at most 20 us | 5.85 us | 8.00 us | ss_cold | met |
 | ipeak | at most 2.0 mA | 0.835 mA | 1.402 mA | ff_cold | met |
 | ripple | at most 120 mV | 80.2 mV | 91.8 mV | ff_hot | met |
 | idd | at most 200 uA, tt | 76.6 uA | | | met |
 | atest | within 1 % | -0.176 % | -0.176 % | tt | not signed off: the ff_cold run stopped on 'timestep too small' at 2.45 us; the other four met |
 | atest_mc | within 1 %, 10 samples | | -0.46 % | tt sample 5 | not signed off: sample 9 stopped on 'timestep too small' at 5.0 us; the other nine met |
-| idd_off (stretch) | at most 1 uA, ff_hot | | 0.875 uA | ff_hot | met |
+| idd_off (stretch) | at most 1 uA, ff_hot | | 1.109 uA | ff_hot | missed: the off bench's 4 us reading (0.875 uA) is not settled, and the off deck's operating point with CLK held reads 1.109 uA from VDD and 0.016 uA from VREF (scratch run for commit 75ea5b4, core extracted) |
 | out_*_10u (stretch) | 2.40 to 2.60 V, 120 mV at 10 uA | 2.439 V, 2.522 V, 81.7 mV | 2.428 V, 2.527 V, 91.5 mV | ss_hot, ff_cold, ff_hot | met (reg's third window) |
 | vnode_max | at most 3.3 V, fast corners | | 3.218 V | ff_cold | met |
 | cmp_offset | sigma at most 3 mV, 30 samples | 0.999 mV | | | met |
