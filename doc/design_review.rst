@@ -508,7 +508,7 @@ fresh clone, the older figures of this table).
      - medium
      - Statements narrowed, settled idd_off in signoff/pending.
      - single runs for 75ea5b4
-     - idd_off 1.109 uA settled, missed. An open VREF needs 0.5 pF.
+     - idd_off 1.111 uA settled, missed. An open VREF needs 0.5 pF.
    * - F1
      - Mismatch rows moved to the test-mode bench would drop start-up from enable.
      - high

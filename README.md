@@ -68,7 +68,7 @@ schematic. Worst over the five corners unless stated.
 | idd | at most 200 uA, tt | 76.6 uA | | | met |
 | atest | within 1 % | -0.176 % | -0.176 % | tt | not signed off: the ff_cold run stopped on 'timestep too small' at 2.45 us; the other four met |
 | atest_mc | within 1 %, 10 samples | | -0.46 % | tt sample 5 | not signed off: sample 9 stopped on 'timestep too small' at 5.0 us; the other nine met |
-| idd_off (stretch) | at most 1 uA, ff_hot | | 1.109 uA | ff_hot | missed: the off bench's 4 us reading (0.875 uA) is not settled, and the off deck's operating point with CLK held reads 1.109 uA from VDD and 0.016 uA from VREF (scratch run for commit 75ea5b4, core extracted) |
+| idd_off (stretch) | at most 1 uA, ff_hot | | 1.111 uA | ff_hot | missed: the off bench's 4 us reading (0.875 uA) is not settled, and settled the macro draws 1.111 uA from VDD (transients of the off deck for commit 75ea5b4, core extracted, disabled-current note) |
 | out_*_10u (stretch) | 2.40 to 2.60 V, 120 mV at 10 uA | 2.439 V, 2.522 V, 81.7 mV | 2.428 V, 2.527 V, 91.5 mV | ss_hot, ff_cold, ff_hot | met (reg's third window) |
 | vnode_max | at most 3.3 V, fast corners | | 3.218 V | ff_cold | met |
 | cmp_offset | sigma at most 3 mV, 30 samples | 0.999 mV | | | met |
